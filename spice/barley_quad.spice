@@ -1,0 +1,24 @@
+* barley_quad
+
+.subckt barley_quad VDD VSS EN B0 B1 B2 B3 VTUNE IP_O QP_O IN_O QN_O
+
+* pins and sequencing
+XCTRL VDD VSS EN B0 B1 B2 B3 ENB_I ENB_Q D0 D1 D2 D3 ctrl
+
+* well level
+XBIAS VDD VSS EN VWELL bias
+
+* drawn core
+XCORE VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN qvco_core
+
+* tank inductors
+XLI IP IN ind_q10
+XLQ QP QN ind_q10
+
+* output buffers
+XOIP VDD VSS EN IP IP_O lo_buffer
+XOIN VDD VSS EN IN IN_O lo_buffer
+XOQP VDD VSS EN QP QP_O lo_buffer
+XOQN VDD VSS EN QN QN_O lo_buffer
+
+.ends barley_quad

@@ -1,0 +1,62 @@
+* qvco_core
+
+.subckt qvco_core VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN
+
+* core headers
+* W 480 holds the drop under 2 % of VDD at the oscillating current of every corner
+XHI VDDS_I ENB_I VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
+XHQ VDDS_Q ENB_Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
+
+* switched rail decoupling
+* 5 pF a core is under 7 Ohm at the second harmonic of the core current
+XDI1 VDDS_I VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDI2 VDDS_I VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDI3 VDDS_I VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDI4 VDDS_I VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDQ1 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDQ2 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDQ3 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XDQ4 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+
+* core I
+XCI VDDS_I VSS IP IN IWP IWN lc_core
+XVI IP IN VTUNE VSS varactor
+XBI IP IN D0 D1 D2 D3 VDD VSS band_bank
+
+* core Q
+XCQ VDDS_Q VSS QP QN QWP QWN lc_core
+XVQ QP QN VTUNE VSS varactor
+XBQ QP QN D0 D1 D2 D3 VDD VSS band_bank
+
+* well coupling
+* Core Q drives the wells of core I directly and core I drives the wells of core Q crossed, so I leads Q.
+* The 1 kOhm in series lags the well signal about 50 deg behind its source. This lag, not the start order, is what makes the I-leading mode the only stable one; with no lag the cores lock tens of degrees off quadrature.
+* 80 fF against about 100 fF of well keeps the well swing near 0.2 V peak at the largest tank swing
+XKI1 QP KI1 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
+XKI2 QN KI2 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
+XKQ1 IN KQ1 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
+XKQ2 IP KQ2 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
+XRKI1 KI1 IWP VSS sky130_fd_pr__res_high_po W=0.69 L=1
+XRKI2 KI2 IWN VSS sky130_fd_pr__res_high_po W=0.69 L=1
+XRKQ1 KQ1 QWP VSS sky130_fd_pr__res_high_po W=0.69 L=1
+XRKQ2 KQ2 QWN VSS sky130_fd_pr__res_high_po W=0.69 L=1
+
+* well feeds from VWELL
+* 20 kOhm is far above the well's own impedance at 2.44 GHz, so it sets no phase
+XRWI1 VWELL IWP VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
+XRWI2 VWELL IWN VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
+XRWQ1 VWELL QWP VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
+XRWQ2 VWELL QWN VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
+
+* estimated wiring and n-well junction loads
+* These stand in for the layout until the core is drawn and extracted.
+CWIP IP VSS 20f
+CWIN IN VSS 20f
+CWQP QP VSS 20f
+CWQN QN VSS 20f
+CJIWP IWP VSS 30f
+CJIWN IWN VSS 30f
+CJQWP QWP VSS 30f
+CJQWN QWN VSS 30f
+
+.ends qvco_core
