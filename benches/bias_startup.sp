@@ -69,9 +69,13 @@ let t_settle_ns = t_settle_en_ns
 if t_settle_ramp_ns > t_settle_en_ns
   let t_settle_ns = t_settle_ramp_ns
 end
-* largest forward bias of the wells during the runs (supply ramp included)
-let fwd_max_a = vecmax(v(vdda) - v(vwa))
-let fwd_max_b = vecmax(v(vddb) - v(vwb))
-print i_off_ua t_settle_en_ns t_settle_ramp_ns t_settle_ns fwd_v fwd_ramp_v fwd_max_a fwd_max_b
+* largest forward bias of the wells: after EN (A); during the ramp, before the rail reaches
+* 90 % (B, the RC lag of RW and the well load while nothing can conduct yet); after that (B)
+let fwda = v(vdda) - v(vwa)
+let fwdb = v(vddb) - v(vwb)
+meas tran fwd_peak_en_v max fwda from=$&t_en to=1.99u
+meas tran fwd_ramp_lag_v max fwdb from=0 to=$&t_90
+meas tran fwd_peak_ramp_v max fwdb from=$&t_90 to=1.99u
+print i_off_ua t_settle_en_ns t_settle_ramp_ns t_settle_ns fwd_v fwd_ramp_v fwd_peak_en_v fwd_ramp_lag_v fwd_peak_ramp_v
 .endc
 .end
