@@ -1,97 +1,73 @@
-bias_loop: loop gain, operating point and VWELL noise of the well-level loop
-* Load on VWELL: STAND-IN for qvco_core's well network (qvco_core not yet on main):
-* four res_high_po w=0.35 l=19.5 (about 20 kOhm each) into 100 fF each (to VSS).
-* Loop gain: Middlebrook double injection (voltage and current) at the break VBRK inside the
-* bias, between the output driver (node vwd: RW, MS, decoupling) and VWELL (replica and copy
-* n-wells and the well load). Copy 1 injects voltage (brk=1), copy 2 injects current into
-* VWELL; copy 3 is untouched and gives the operating point and the noise.
-*   Tv = -v(vwd)/v(VWELL)  Ti = iD/iS  T = (Tv*Ti - 1)/(Tv + Ti + 2)
-* Each copy has its own supply, through 1 Ohm with 10 pF of rail decoupling, so that the
-* injections do not couple between copies; EN comes through 1 kOhm.
+Barley-Quad well-level loop bench
 
-Vs vs 0 {vdd}
-Rs1 vs vdd1 1
-Cs1 vdd1 0 10p
-Rs2 vs vdd2 1
-Cs2 vdd2 0 10p
-Vs3 vs3 0 {vdd}
-Rs3 vs3 vdd 1
-Cs3 vdd 0 10p
-Ren1 vs en1 1k
-Ren2 vs en2 1k
-Ren3 vs3 en 1k
+* Each copy is the bias on its own supply with the real well load: a qvco_core with its headers off, on its inductors.
+* The loop is broken between the bias output (VWELL and the well network) and its well sense (the replica n-wells).
+* Middlebrook double injection at that point: copy 1 injects a voltage, copy 2 a current, copy 3 is closed and gives the operating point and the noise.
 
-X1 vdd1 0 en1 vw1 bias brk=1
-X2 vdd2 0 en2 vw2 bias
-Ii2 0 vw2 dc 0 ac 1
-X3 vdd 0 en vw3 bias
+* copy 1, voltage injection
+VS1 VDD1 0 {vdd}
+REN1 VDD1 EN1 1k
+X1 VDD1 0 EN1 VW1 VS1N bias
+VINJ VS1N VW1 DC 0 AC 1
+XC1 VDD1 0 VDD1 VDD1 VW1 VT1 0 0 0 0 IP1 IN1 QP1 QN1 qvco_core
+XLI1 IP1 IN1 ind_q10
+XLQ1 QP1 QN1 ind_q10
+VVT1 VT1 0 0.9
 
-XL1a vw1 w1a 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL1b vw1 w1b 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL1c vw1 w1c 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL1d vw1 w1d 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-C1a w1a 0 100f
-C1b w1b 0 100f
-C1c w1c 0 100f
-C1d w1d 0 100f
-XL2a vw2 w2a 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL2b vw2 w2b 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL2c vw2 w2c 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL2d vw2 w2d 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-C2a w2a 0 100f
-C2b w2b 0 100f
-C2c w2c 0 100f
-C2d w2d 0 100f
-XL3a vw3 w3a 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL3b vw3 w3b 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL3c vw3 w3c 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-XL3d vw3 w3d 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
-C3a w3a 0 100f
-C3b w3b 0 100f
-C3c w3c 0 100f
-C3d w3d 0 100f
+* copy 2, current injection
+VS2 VDD2 0 {vdd}
+REN2 VDD2 EN2 1k
+X2 VDD2 0 EN2 VW2 VS2N bias
+VJ2 VW2 VS2N DC 0
+IINJ 0 VS2N DC 0 AC 1
+XC2 VDD2 0 VDD2 VDD2 VW2 VT2 0 0 0 0 IP2 IN2 QP2 QN2 qvco_core
+XLI2 IP2 IN2 ind_q10
+XLQ2 QP2 QN2 ind_q10
+VVT2 VT2 0 0.9
 
-* reference input for .noise (no effect on the circuit)
-Vnin nin 0 dc 0 ac 1
-Rnin nin 0 1k
+* copy 3, closed
+VS3 VDD3 0 {vdd}
+REN3 VDD3 EN3 1k
+X3 VDD3 0 EN3 VW3 VW3 bias
+XC3 VDD3 0 VDD3 VDD3 VW3 VT3 0 0 0 0 IP3 IN3 QP3 QN3 qvco_core
+XLI3 IP3 IN3 ind_q10
+XLQ3 QP3 QN3 ind_q10
+VVT3 VT3 0 0.9
+
+* reference input for .noise
+VNIN NIN 0 DC 0 AC 1
+RNIN NIN 0 1k
 
 .control
+* operating point and where the loop rests
 op
-let fwd_v = v(vdd) - v(vw3)
+let fwd_v = v(vdd3) - v(vw3)
 let i_replica_ua = @m.x3.xmrn.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-* one bias block's supply current (copy 3 has a source of its own)
-let i_bias_ua = -i(Vs3) * 1e6
-let p_bias_mw = i_bias_ua * v(vdd) * 1e-3
-* the limiter ML is saturated only when the loop rests on the clamp
+let p_bias_mw = -i(vs3) * v(vdd3) * 1e3
 let at_clamp = v(x3.s) gt 0.1
 let at_vdd = fwd_v lt 1e-3
-print fwd_v i_replica_ua i_bias_ua p_bias_mw at_clamp at_vdd
+print fwd_v i_replica_ua p_bias_mw at_clamp at_vdd
 
+* loop gain, T = (Tv Ti - 1)/(Tv + Ti + 2)
 ac dec 40 1k 1g
-let tv = -v(x1.vwd)/v(vw1)
-let id2 = -i(v.x2.vbrk)
-let is2 = 1 + i(v.x2.vbrk)
-let ti = id2/is2
+let tv = -v(vw1)/v(vs1n)
+let ti = -i(vj2)/(1 + i(vj2))
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
-meas ac loop_gain_dc_db find tdb at=1e3
 meas ac ph_dc find tph at=1e3
-let tmax = vecmax(tdb)
-if tmax > 0
-  meas ac ugf when tdb=0 fall=1
-  meas ac ph_ugf find tph at=ugf
-  let ugf_mhz = ugf/1e6
-* phase referred to its low-frequency value (0 for negative feedback)
-  let pm_deg = 180 + ph_ugf - ph_dc
-  print ugf_mhz pm_deg
-else
-  echo "note: loop gain below 0 dB at all frequencies (the loop rests on a limit): no pm_deg"
-end
+meas ac ugf when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf
+* phase taken from its low-frequency value, which is 0 for negative feedback
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + ph_ugf - ph_dc
+print ugf_mhz pm_deg
 
-noise v(vw3) Vnin lin 1 1meg 1meg
+* well-level noise at 1 MHz
+noise v(vw3) VNIN lin 1 1meg 1meg
 setplot noise1
 let vwell_noise_nv = onoise_spectrum * 1e9
 print vwell_noise_nv
 .endc
+
 .end

@@ -6,7 +6,7 @@
 XCTRL VDD VSS EN B0 B1 B2 B3 ENB_I ENB_Q D0 D1 D2 D3 ctrl
 
 * well level
-XBIAS VDD VSS EN VWELL bias
+XBIAS VDD VSS EN VWELL VWELL bias
 
 * drawn core
 XCORE VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN qvco_core
