@@ -1,20 +1,24 @@
 PYTHON ?= python3
 CONFIG := signoff/barley_quad.toml
 
-.PHONY: all test unit lock signoff clean
+.PHONY: all test unit lock signoff pending clean
 
 all: test
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 lock:
 	signoff lock
 
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
 signoff:
 	signoff run $(CONFIG)
 
-test: unit lock signoff
+test: unit lock pending signoff
 
 clean:
 	rm -rf build

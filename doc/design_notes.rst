@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each note is a failure met during design, with its cause and its fix. Figures come from the run named in the note.
+
+Cores locked off quadrature
+---------------------------
+
+Two cores coupled through a plain MIM into each well, with the well resistor small enough to give the planned 20 degrees of high-pass lead, locked 32 degrees apart. With a large well resistor and no designed phase they drifted towards about 72 degrees over hundreds of nanoseconds. In both cases the identical cores settled in a pair of states symmetric about 90 degrees, not at 90. The cause is the back-gate injection itself: the PMOS passes its body current only while it conducts, so the injection is mixed with the device's own second harmonic and its effective phase depends on the phase difference. A lead in the coupling path made it worse. The fix is a lag: a 1 kOhm res_high_po in series with the coupling MIM, ahead of the well, lags the well signal about 50 degrees behind its source. With it, identical cores lock at 90.0 degrees within about 30 ns, and a start with Q kicked first returns to I leading. These were scratch runs of two cores on ideal supplies at tt, ss_cold, ff_hot and ss at 85 C; the wrong_sense bench now covers the case on the whole circuit.
+
+Frequency too high
+------------------
+
+The first whole-circuit run (function at tt) oscillated at 2.79 GHz with a 5 nH tank, because the varactors and the bank carry less capacitance in large signal than their small-signal sizing assumed. The tuning range was ample (350 MHz over VTUNE at code 8 and a 15 % bank span in a one-core scratch sweep), so the inductor was raised to 6.2 nH rather than padding the tank with fixed capacitance. Code 8 at VTUNE 0.9 V now runs at 2.458 GHz in that sweep and 2.476 GHz in the function bench at tt.
+
+Band-bank switch oxide
+----------------------
+
+The first band bank pulled its off bottom plates to VDD. An off bottom plate follows the tank swing almost fully, since only the switch junction loads it, so at ff_hot it would swing to about 2.9 V against a grounded gate. The off bottoms are now held at a mid-rail divider (two 200 kOhm res_high_po, 4.5 uA a bank). The divider draws current with EN low, which the function bench does not see; it is the 9 uA that bias_startup reads with EN low.
+
+Oxide measure counted the well
+------------------------------
+
+The first oxide measure took the gate-to-well voltage of the core PMOS and read 2.42 V at tt. With the gate low the device is inverted and the channel, not the well, faces the gate, so the well term now counts only when the gate is above the well (accumulation). The function bench at tt now reads 1.86 V.
+
+Start-up measure failed on noise
+--------------------------------
+
+The first start-up measure failed at ss_cold because the noise-driven tank crosses zero several times within a few samples before the oscillation grows. Such cycles now count as cycles of no amplitude in the start-up measure, and stay an error in the steady-state measures.
+
+Bias loop gain and noise
+------------------------
+
+The first bias comparison node had too little resistance, so the loop gain was about 1.6; cascodes on both sides of the node raised it to 26 dB. A single narrow finger in the 20:1 clamp mirror mirrored up to 1.6 times off because of its narrow-width effect, and 2 um fingers fixed it. A Vgs/R clamp reference deadlocked its kicker at ss_cold and was replaced by a CTAT current fed forward from the constant-gm reference. The start-up node floated high during a supply ramp, so the kick never fired; a MIM from EN now lifts it. The VWELL noise at 1 MHz is 1.6 uV per root Hz at tt (bias_loop), far above the 50 nV budget. Most of it is the 1.3 uA reference copied through the target mirror. This is open.
+
+Model missed the free-running core
+----------------------------------
+
+The first model drove qvco_core's tank ports with sines and read each block's capacitance at the fundamental. It predicted 5 % too high (model at tt), about 10 % of the tank capacitance missing. Branch currents in a free-running run showed that the varactor, bank, coupling and wire branches agree with the driven runs to 0.1 fF, and that the whole difference (56 fF) sits in the core devices, whose common mode and rails move in free running. A free-running qvco_core block run at code 8 and VTUNE 0.9 V now gives that excess, and the error fell to 2.3 %. The model is now within 0.1 % at that point and low at both ends of the range (code 3 at VTUNE 0.3 V, code 12 at VTUNE 1.5 V). This is open.

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed once before design work, as three independent readings that each worked concrete cases through it: ordinary operation, limits and mode changes, and budgets with the CPU time. Nothing was simulated in that round. Each finding was fixed in the plan, and no limit of the specification was eased. The table keeps each finding with the test or run that covers it. A run named here is one bench of ``signoff/barley_quad.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - The well loop cannot hold core current across the supply range: at ss, 1.62 V, 85 C it would need 0.24 to 0.8 V of forward bias, at ff, 1.98 V it rests at VDD, and with 0.05 V of forward bias at ss_cold the start-up gain is about 0.9.
+     - blocks rows
+     - The loop trims process and temperature near typical only. A temperature-shaped clamp allows about 0.35 V at -40 C and at most 0.05 V at 85 C, and the core is sized to start on the clamp at ss_cold.
+     - bias_loop prints the loop's limit flags and the forward bias; function prints the forward bias at every corner; junction_forward at 85 C; startup at ss_cold.
+   * - R2
+     - The junction-limited well swing and the body-effect ratio give a coupling ratio of 0.025 to 0.066, and a phase error of 2.3 to 11 deg.
+     - blocks a row
+     - Coupling ratio 0.04 to 0.06 with the well divider sized at ff_hot, tank mismatch at most 1e-4, PMOS share of gm at least 0.6, buffer delay mismatch counted.
+     - phase_error over 30 samples; the coupling-ratio run is not built yet (listed in signoff/pending).
+   * - R3
+     - The drain-well and gate-well capacitances cancel, so the coupling has almost no phase, and the noise seed decides the sense.
+     - risks rows
+     - Core I starts before core Q, and the coupling path has a designed phase. The built design lags each well signal about 50 deg with a series resistor; with the resistor left out the cores lock 20 to 60 deg away from quadrature.
+     - startup at ss_cold over 10 samples; wrong_sense at ss_cold and ff_hot, codes 0 and 15, VTUNE 0.3 and 1.5 V; the planted fault uncrossed_q_wells.
+   * - R4
+     - The varactors tune downward, so a margin taken from f(VTUNE high) fails for every code that covers the band.
+     - blocks a row
+     - margin_mhz is min(f_max - 2.4835 GHz, 2.400 GHz - f_min) over the VTUNE sweep at -40 and 85 C; trim and model use the same convention; Kvco is stated as negative.
+     - trim; tests/test_trim.py with both tuning slopes and both code orders.
+   * - R5
+     - With the varactor gates near 0 V the oxide sees up to 2.1 V at VTUNE 1.5 V, and a higher gate bias puts the gates in accumulation at VTUNE 0.3 V, so Kvco changes sign.
+     - risks a row
+     - Gate swing near 0.45 V peak at the largest amplitude, gates biased at VSS.
+     - oxide_voltage (a row of the project's own at 1.98 V); trim counts the sign changes of Kvco.
+   * - R6
+     - A tail-less core draws 1.4 to 2 times its quiescent current when oscillating, and a buffer takes 1.5 to 2.2 mW, so power reaches 19 to 27 mW.
+     - risks a row
+     - Cores budgeted at their oscillating average, buffers at 1.8 mW each, 16.5 mW in all.
+     - power; function prints the total power.
+   * - R7
+     - A VWELL filter slow enough to cut 1 MHz noise makes every enable settle in more than 370 ns, and at power-up it starts at 0 V and forward-biases the wells. A t90 taken before the bias settles reads early.
+     - risks rows
+     - A noise budget of 50 nV per root Hz on VWELL instead of a filter claim; VWELL held at VDD while the reference is not running, power-up included; t90 taken against a final value at least five bias time constants later, failing if the amplitude still moves.
+     - startup; bias_startup from EN and from a supply ramp; bias_loop prints the VWELL noise; pnoise prints the VWELL share.
+   * - R8
+     - ISF injection at 22 to 30 nodes and 32 phases makes the whole sign-off run 2.2 to 9 core-hours.
+     - blocks a row
+     - ISF at the four tank nodes and four wells, 16 phases, one run a corner, other sources referred through .noise; no planted fault on phase_noise or phase_error.
+     - CI run time, recorded in the README.
+   * - R9
+     - With half an LSB and the trim's prediction error on each side, a 170 MHz code range leaves -5 to +8 MHz of margin.
+     - risks a row
+     - At least 190 MHz a code, bank DNL under 0.25 LSB, 10 MHz of margin a side.
+     - trim at three supplies a corner.
+
+Later changes
+-------------
+
+These changes were made during design, after the round above. They have not had an independent review yet, which signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - With the planned 3 nH tank the start-up gain at ss_cold on a 0.35 V clamp is below 1.3 for a core that stays within the power budget at tt.
+     - blocks a row
+     - Tank inductor raised to 6.2 nH differential (Rp near 930 Ohm), which also centres code 8 at 2.45 GHz without fixed padding capacitance.
+     - startup at ss_cold; function at every corner.
+   * - C2
+     - An off band-bank bottom plate follows the tank swing, so pulled to VDD it puts 2.9 V across the switch oxide at ff_hot.
+     - risks a row
+     - Off bottoms are held at a mid-rail divider, on bottoms at VSS.
+     - oxide_voltage covers the core and varactor devices only; the bank bottoms are not printed yet.
+   * - C3
+     - A loop-gain bench needs a break inside the bias, and a test source in the product netlist is not acceptable.
+     - blocks a row
+     - The bias senses the well level on a pin of its own (VSENSE), which the top level ties to VWELL; the bench breaks the loop between the two pins.
+     - bias_loop.
