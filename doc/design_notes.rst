@@ -37,3 +37,8 @@ Model missed the free-running core
 ----------------------------------
 
 The first model drove qvco_core's tank ports with sines and read each block's capacitance at the fundamental. It predicted 5 % too high (model at tt), about 10 % of the tank capacitance missing. Branch currents in a free-running run showed that the varactor, bank, coupling and wire branches agree with the driven runs to 0.1 fF, and that the whole difference (56 fF) sits in the core devices, whose common mode and rails move in free running. A free-running qvco_core block run at code 8 and VTUNE 0.9 V now gives that excess, and the error fell to 2.3 %. The model is now within 0.1 % at that point and low at both ends of the range (code 3 at VTUNE 0.3 V, code 12 at VTUNE 1.5 V). This is open.
+
+No start at ss_cold
+-------------------
+
+With the bias in place, the startup bench at ss_cold does not oscillate within 250 ns. One core on ideal supplies at ss_cold starts within 60 ns with 0.2 V of forward well bias and not at all with none. The bias holds VWELL at VDD until its reference is ready and then settles slowly: in bias_startup at ss_cold the forward bias stays near 0 V until about 130 ns and reaches 0.37 V only at 300 ns, against a final 0.42 V at 478 ns. Either the bias must reach 0.2 V of forward bias within a few tens of nanoseconds at ss_cold, or the core must start with none. This is open.

@@ -36,7 +36,7 @@ BIAS_DECK = """Barley-Quad bias block run
 {cells}
 VDD VDD 0 {{vdd}}
 VEN EN 0 {{vdd}}
-XB VDD 0 EN VWELL bias
+XB VDD 0 EN VWELL VWELL bias
 .control
 tran 1n 2u
 meas tran vwell avg v(vwell) from=1.5u to=2u

@@ -49,7 +49,7 @@ def main():
         spice.run(run_folder, "trim", circuit.deck("Barley-Quad trim at 27 C", spice.header_at(header_path, 27),
                                            netlist, circuit.bit_sources(code_points), vtune_points, SEGMENTS[-1][3]))
         middles, frequencies, _ = circuit.cycle_frequencies(run_folder)
-        measured = [window_frequency(middles, frequencies, stop - WINDOW, stop) for _, _, _, stop in SEGMENTS]
+        measured = [circuit.window_frequency(middles, frequencies, stop - WINDOW, stop) for _, _, _, stop in SEGMENTS]
         print(f"code {CODE_A}: {measured[0] / 1e9:.4f} and {measured[1] / 1e9:.4f} GHz; "
               f"code {CODE_B}: {measured[3] / 1e9:.4f} and {measured[2] / 1e9:.4f} GHz", flush=True)
 
