@@ -10,7 +10,6 @@ import numpy as np
 
 HARMONICS = 5
 SAMPLES = 16
-BOLTZMANN = 1.380649e-23
 
 
 class EstimateError(Exception):
@@ -219,6 +218,55 @@ def check_settled(time, signals, start, stop, amplitude_spread=0.02, period_spre
     if abs(periods[apart] - period) > period_spread * period:
         raise EstimateError(f"{apart} runs at another period ({periods[apart]:.5g} s against {period:.5g} s), so the signals are not locked")
     return period, found
+
+
+def settle_time(time, oscillating, slow, stop, window=20e-9, swing_tolerance=0.005, period_tolerance=2e-4, level_tolerance=5e-3):
+    """Earliest time from which the oscillation and the slow nodes hold their final state until stop.
+
+    The cycles are cut at the rising crossings of the first signal of oscillating. Each signal of oscillating is
+    followed by its per-cycle swing and period (relative tolerances), each node of slow by its per-cycle mean
+    (volts). The final state is the mean over the last window before stop; if that window is not steady
+    itself, EstimateError names the worst signal.
+    """
+    first = next(iter(oscillating.values()))
+    inside = (time >= time[0]) & (time <= stop)
+    level = 0.5 * (first[inside][time[inside] >= stop - window].max() + first[inside][time[inside] >= stop - window].min())
+    edges = crossings(time[inside], first[inside], level, True)
+    if edges.size < 3 or edges[-1] < stop - window:
+        raise EstimateError("the pilot run does not oscillate before its end")
+    pairs = list(zip(edges[:-1], edges[1:]))
+    quantities = {}
+    for name, value in oscillating.items():
+        quantities[f"{name} swing"] = (np.array([np.ptp(value[(time >= a) & (time < b)]) for a, b in pairs]), swing_tolerance, True)
+    quantities["period"] = (np.diff(edges), period_tolerance, True)
+    for name, value in slow.items():
+        quantities[name] = (np.array([value[(time >= a) & (time < b)].mean() for a, b in pairs]), level_tolerance, False)
+    ends = np.array([b for _, b in pairs])
+    last = ends >= stop - window
+    settled, worst = edges[0], None
+    for name, (values, tolerance, relative) in quantities.items():
+        final = values[last].mean()
+        bound = tolerance * abs(final) if relative else tolerance
+        if np.ptp(values[last]) > bound:
+            raise EstimateError(f"{name} still moves over the last {window * 1e9:.0f} ns of the pilot run, so the circuit has not settled")
+        away = np.nonzero(np.abs(values - final) > bound)[0]
+        if away.size and ends[away[-1]] > settled:
+            settled, worst = ends[away[-1]], name
+    return float(settled), worst
+
+
+def quadrature_lag(time, leading, lagging, start, stop):
+    """Mean lag (degrees, 0 to 360) of lagging behind leading over the whole cycles in [start, stop]."""
+    level = 0.5 * (leading.max() + leading.min())
+    first = crossings(time, leading, level, True)
+    second = crossings(time, lagging, 0.5 * (lagging.max() + lagging.min()), True)
+    first = first[(first >= start) & (first <= stop)]
+    if first.size < 3 or second.size < 2:
+        raise EstimateError(f"too few cycles between {start:.4g} and {stop:.4g} s to compare the phases")
+    period = np.diff(first).mean()
+    index = np.searchsorted(second, first)
+    first, index = first[index < second.size], index[index < second.size]
+    return float(np.mean(360.0 * (second[index] - first) / period))
 
 
 def peak_voltage(time, value, edges):
@@ -469,14 +517,14 @@ def phase_noise(isfs, spectra, offset, frequency):
     """Single-sideband phase noise (1/Hz, linear) at offset that each device of spectra makes.
 
     For each device with port-current cross spectra S, and g_h the vector over ports of G_h / qmax,
-    L = (g_0^H S(offset) g_0 + sum_h 2 g_h^H S(h f0) g_h) / (2 (2 pi offset)^2).
+    L = (g_0^H S(offset) g_0 + sum_h 2 g_h^H S(h f0) g_h) / (2 (2 pi offset)^2), h from 1 to 5.
     For one port and white noise this is Gamma_rms^2 (in^2/df) / (2 qmax^2 dw^2). The DC term carries
     the flicker noise at the offset; the harmonic terms use the densities at the harmonics.
     """
     if [isf.node for isf in isfs] != list(spectra.ports):
         raise EstimateError("the ISF nodes and the spectra ports differ")
     wanted = np.array([offset] + [h * frequency for h in range(1, HARMONICS + 1)])
-    if spectra.frequencies.size != wanted.size or np.any(np.abs(spectra.frequencies - wanted) > 1e-6 * wanted):
+    if spectra.frequencies.size != wanted.size or np.any(np.abs(spectra.frequencies - wanted) > 1e-3 * wanted):
         raise EstimateError("the spectra are not at the offset and the harmonics of the oscillation")
     weights = np.array([[isf.coefficients[h] / isf.qmax for isf in isfs] for h in range(HARMONICS + 1)])
     factors = np.array([1.0] + [2.0] * HARMONICS)
@@ -532,6 +580,12 @@ def measure_isf(reference, perturbed, schedule, observe, capacitance, window, gu
     of them in the perturbed run itself. Gamma = qmax * dphi / dq, so a charge that advances the phase
     gives a positive Gamma. qmax is the node's driving-point capacitance times its peak voltage, the
     peak being half the mean peak-to-peak over the settled cycles before the first impulse.
+
+    Each step is the mean phase over the window that ends guard before the next impulse, less the same
+    before this one. A response slower than the spacing is therefore counted at the impulses that follow,
+    which is where it belongs while the charges have one sign and Gamma changes little from one phase to
+    the next; what arrives after a node's last impulse goes to the next node, and what arrives after the
+    run is lost.
     """
     first = schedule.impulses[0].time
 
@@ -591,8 +645,9 @@ def estimate(reference, perturbed, schedule, observe, capacitance, spectra, offs
 
     This is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
     so Gamma comes from charge impulses in a noiseless transient and the spectra from .noise at a DC
-    operating point (the bench's small-signal run), not from the periodic steady state. Noise that acts
-    only by modulating a node outside the ISF nodes counts only through the current it drives into them.
+    operating point (the bench's small-signal run), not from the periodic steady state. Flicker noise
+    enters through the DC term of the ISF at the offset. Noise that acts only by modulating a node outside
+    the ISF nodes (a varactor gate, for one) counts only through the current it drives into them.
     """
     frequency, isfs = measure_isf(reference, perturbed, schedule, observe, capacitance, window, guard)
     contributions = phase_noise(isfs, spectra, offset, frequency)

@@ -18,9 +18,9 @@ OBSERVE = [("xdut.ip", "xdut.in"), ("xdut.qp", "xdut.qn")]
 OFFSET = 1e6
 PHASES = 16
 SPACING = 5e-9
-FIRST = 100e-9
+PILOT = 160e-9
 SETTLE = 20e-9
-STEP = 3.5e-12
+STEP = 6e-12
 CHARGE_SHARE = 0.01
 SENSE_OHM = 1e-3
 SHORT_FARAD = 1.0
@@ -92,8 +92,9 @@ def impulse_sources(schedule, nodes):
 def port_shorts(ports):
     """AC shorts, sense resistors and impedance probes on the ports of the small-signal deck.
 
-    Each port reaches ground through a large capacitor and a noiseless sense resistor, whose voltage is the
-    port's short-circuit current times SENSE_OHM. The capacitor keeps the operating point untouched.
+    Each port reaches ground through a capacitor and a noiseless sense resistor, whose voltage is the
+    port's short-circuit current times SENSE_OHM. The capacitor keeps the operating point untouched; it is
+    1 F so that a port with an inductor to ground still sees a short at the offset.
     """
     lines = []
     for index, port in enumerate(ports):
@@ -106,6 +107,7 @@ def port_shorts(ports):
 
 def small_signal_control(ports, frequency, offset=OFFSET):
     """Control lines: the port impedances with the ports open, then the noise of every port and port pair."""
+    # ngspice returns a single point for ac lin 2, so three points are taken
     lines = ["set filetype=binary", "* open the ports for their impedances"]
     lines += [f"alter rsense{index} = 1e12" for index in range(len(ports))]
     saved = " ".join(f"v({port})" for port in ports)
@@ -142,19 +144,20 @@ def read_capacitances(folder, ports, frequency):
     return result
 
 
-def make_schedule(edges, period, ports, capacitance, peaks, first=FIRST, spacing=SPACING, settle=SETTLE, share=CHARGE_SHARE):
+def make_schedule(edges, period, ports, capacitance, peaks, first, spacing=SPACING, settle=SETTLE, share=CHARGE_SHARE):
     """Impulses at PHASES evenly spaced phases of each port, one about every spacing from first on.
 
-    The phases follow the rising crossings (edges) of the settled pilot run, carried on at its period.
+    The phases follow the rising crossings (edges) of the settled pilot run, carried on at its period
+    beyond its end.
     Every charge is positive and share of the port's qmax.
     """
     impulses = []
     for index in range(len(ports) * PHASES):
         port, phase = ports[index // PHASES], index % PHASES
         base = first + index * spacing
-        cycles = math.ceil((base - edges[-1]) / period)
-        moment = edges[-1] + cycles * period + phase * period / PHASES
-        impulses.append(pnoise.Impulse(port, float(moment), share * capacitance[port] * peaks[port]))
+        later = edges[edges >= base]
+        edge = later[0] if later.size else edges[-1] + math.ceil((base - edges[-1]) / period) * period
+        impulses.append(pnoise.Impulse(port, float(edge + phase * period / PHASES), share * capacitance[port] * peaks[port]))
     return pnoise.Schedule(impulses, period / 32.0, spacing, first - settle, impulses[-1].time + spacing)
 
 
@@ -217,11 +220,13 @@ def grouper(cells, top):
 
 # barley_quad decks
 
-def pins(enable, copies=("xdut",)):
+def pins(copies=("xdut",)):
     """Supply, pins and loads of each copy, from sources that the copies share."""
     lines = ["* supply, pins and loads",
              "* Bench resistors are noiseless, so only the macro's own devices reach the estimate.",
-             "VSUP SUP 0 {vdd}", f"VEN ENS 0 {enable}", "VB0 B0S 0 0", "VB1 B1S 0 0", "VB2 B2S 0 0",
+             "* EN is high from the operating point on, so the bias starts settled; from an enable edge it takes",
+             "* about 300 ns at tt, which the startup and bias_startup benches cover.",
+             "VSUP SUP 0 {vdd}", "VEN ENS 0 DC {vdd}", "VB0 B0S 0 0", "VB1 B1S 0 0", "VB2 B2S 0 0",
              "VB3 B3S 0 {vdd}", "VVT VTS 0 0.9"]
     for copy in copies:
         tag = copy.upper()[1:]
@@ -241,31 +246,38 @@ def includes(header, netlist, top):
 def start_noise(copies):
     """Seeded start noise, one trrandom source a tank node that every copy of the circuit shares."""
     lines = ["* seeded start noise",
-             "* 0.47 uA rms in 100 ps steps is the 4kT/Rp of a tank node; long steps keep the breakpoints few."]
+             "* 0.33 uA rms in 200 ps steps is the 4kT/Rp of a tank node; long steps keep the breakpoints few."]
     for node in ("ip", "in", "qp", "qn"):
-        lines.append(f"VNOISE{node.upper()} NOISE{node.upper()} 0 DC 0 TRRANDOM(2 100p 37p 0.47 0)")
+        lines.append(f"VNOISE{node.upper()} NOISE{node.upper()} 0 DC 0 TRRANDOM(2 200p 37p 0.33 0)")
         lines += [f"GNOISE{node.upper()}{copy.upper()} {copy}.{node} 0 NOISE{node.upper()} 0 1u" for copy in copies]
     return lines
 
 
-def transient_deck(title, paths, schedule, stop, raw):
+def transient_deck(title, paths, schedule, stop, raw, start=0.0):
     """Transient of the pilot (schedule None, XDUT alone) or of the pair (XDUT with impulses and an unperturbed XREF)."""
     copies = ["xdut"] if schedule is None else ["xdut", "xref"]
-    lines = [f"Barley-Quad phase-noise transient, {title}", includes(*paths), pins("PWL(0 0 2n 0 2.1n {vdd})", copies)]
+    lines = [f"Barley-Quad phase-noise transient, {title}", includes(*paths), pins(copies)]
     lines += start_noise(copies)
     saved = [f"v({node})" for node in PORTS + ["xdut.vwell"]]
     if schedule is not None:
         lines += ["* charge impulses into XDUT only"] + impulse_sources(schedule, PORTS)
         saved += [f"v({node.replace('xdut.', 'xref.', 1)})" for node in PORTS + ["xdut.vwell"]]
     saved = " ".join(saved)
-    lines += [f".save {saved}", ".control", "set filetype=binary",
-              f"tran {number(STEP)} {number(stop)} {number(FIRST - SETTLE - 1e-9)} {number(STEP)}",
+    lines += [f".save {saved}", ".options klu", ".control", "set filetype=binary",
+              f"tran {number(STEP)} {number(stop)} {number(start)} {number(STEP)}",
               f"write {raw} {saved}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def small_signal_deck(paths, frequency):
-    lines = ["Barley-Quad phase-noise small-signal deck", includes(*paths), pins("DC {vdd}"),
+    """Impedances and noise spectra at the DC operating point.
+
+    That point has EN held high, code 8 and VTUNE at 0.9 V: the bias runs and the cores sit at their balanced
+    rest state, the unstable point that the oscillation grows from. ngspice has no other small-signal point to
+    offer, so every spectrum of the estimate comes from here and not from the oscillating state. KLU is kept
+    out because it breaks .noise.
+    """
+    lines = ["Barley-Quad phase-noise small-signal deck", includes(*paths), pins(),
              "* port shorts and probes"] + port_shorts(PORTS)
     lines += [".options sparse", ".control", "set filetype=binary", "op", "write operating.raw v(xdut.vwell)", "destroy all"]
     lines += small_signal_control(PORTS, frequency) + [".endc", ".end", ""]
@@ -293,15 +305,23 @@ def main():
         corner = os.environ["SIGNOFF_CORNER"]
         print(f"pnoise at {corner}: pilot run", flush=True)
 
-        # run the pilot and check that it settled
+        # run the pilot and find where it settled
         with open(os.path.join(folder, "pilot.sp"), "w") as handle:
-            handle.write(transient_deck("pilot", paths, None, FIRST, "pilot.raw"))
+            handle.write(transient_deck("pilot", paths, None, PILOT, "pilot.raw"))
         run_ngspice(os.path.join(folder, "pilot.sp"), os.path.join(folder, "pilot.log"), ["pilot.raw"])
         pilot = pnoise.read_waveforms(os.path.join(folder, "pilot.raw"), PORTS + ["xdut.vwell"])
         observed = {f"{plus} - {minus}": pilot[plus] - pilot[minus] for plus, minus in OBSERVE}
-        period, found = pnoise.check_settled(pilot["time"], observed, FIRST - SETTLE, FIRST)
+        settled, cause = pnoise.settle_time(pilot["time"], observed, {"VWELL": pilot["xdut.vwell"]}, PILOT)
+        first = 10e-9 * math.ceil((settled + 10e-9) / 10e-9)
+        if first > PILOT - SETTLE:
+            raise EstimateError(f"the circuit settles only at {settled * 1e9:.0f} ns ({cause}), too late for the {PILOT * 1e9:.0f} ns pilot run")
+        period, found = pnoise.check_settled(pilot["time"], observed, first - SETTLE, PILOT)
+        lag = pnoise.quadrature_lag(pilot["time"], *observed.values(), first - SETTLE, PILOT)
+        if not 60 <= lag <= 120:
+            raise EstimateError(f"Q lags I by {lag:.0f} deg, so the cores did not lock in the I-leading mode")
         frequency = 1.0 / period
-        print(f"pnoise: settled at {frequency / 1e9:.5f} GHz after {(time.time() - started) / 60:.1f} min; small-signal runs", flush=True)
+        print(f"pnoise: settled at {settled * 1e9:.0f} ns ({cause or 'all'} last), {frequency / 1e9:.5f} GHz, "
+              f"after {(time.time() - started) / 60:.1f} min; small-signal runs", flush=True)
 
         # take impedances and spectra at the DC operating point
         with open(os.path.join(folder, "small_signal.sp"), "w") as handle:
@@ -309,7 +329,7 @@ def main():
         run_ngspice(os.path.join(folder, "small_signal.sp"), os.path.join(folder, "small_signal.log"),
                     ["operating.raw"] + small_signal_files(PORTS))
         operating = float(pnoise.read_plot(os.path.join(folder, "operating.raw")).vector("xdut.vwell").real[0])
-        running = float(pilot["xdut.vwell"][pilot["time"] >= FIRST - SETTLE].mean())
+        running = float(pilot["xdut.vwell"][pilot["time"] >= first - SETTLE].mean())
         if abs(operating - running) > 0.05:
             raise EstimateError(f"VWELL is {operating:.3f} V at the operating point of the noise runs but {running:.3f} V in oscillation")
         capacitance = read_capacitances(folder, PORTS, frequency)
@@ -318,11 +338,11 @@ def main():
         # run the pair, impulses into XDUT and XREF left alone
         edges = next(iter(found.values())).edges
         peaks = {port: pnoise.peak_voltage(pilot["time"], pilot[port], edges) for port in PORTS}
-        schedule = make_schedule(edges, period, PORTS, capacitance, peaks)
+        schedule = make_schedule(edges, period, PORTS, capacitance, peaks, first)
         schedule.write(os.path.join(folder, "schedule.json"))
         print(f"pnoise: {len(schedule.impulses)} impulses up to {schedule.end * 1e9:.0f} ns; pair run", flush=True)
         with open(os.path.join(folder, "pair.sp"), "w") as handle:
-            handle.write(transient_deck("pair", paths, schedule, schedule.end + 1e-9, "pair.raw"))
+            handle.write(transient_deck("pair", paths, schedule, schedule.end + 1e-9, "pair.raw", schedule.settle_start - 1e-9))
         run_ngspice(os.path.join(folder, "pair.sp"), os.path.join(folder, "pair.log"), ["pair.raw"])
         copies = [port.replace("xdut.", "xref.", 1) for port in PORTS + ["xdut.vwell"]]
         waves = pnoise.read_waveforms(os.path.join(folder, "pair.raw"), PORTS + copies)

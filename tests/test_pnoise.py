@@ -10,7 +10,7 @@ import pytest
 from model import pnoise, pnoise_bench
 from model.pnoise import EstimateError
 
-KT = pnoise.BOLTZMANN * 300.15
+KT = 1.380649e-23 * 300.15
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 BANDS = pnoise.HARMONICS + 1
 
@@ -65,7 +65,7 @@ def tank_schedule(reference, first=50e-9, spacing=4e-9, settle=10e-9):
     peak = pnoise.peak_voltage(reference["time"], reference["tank"], found["tank"].edges)
     schedule = pnoise_bench.make_schedule(found["tank"].edges, period, ["tank"], {"tank": TANK_C}, {"tank": peak},
                                           first, spacing, settle)
-    return schedule, peak
+    return schedule, peak, period
 
 
 def white_spectra(ports, frequency, density, offset=1e6):
@@ -76,7 +76,7 @@ def white_spectra(ports, frequency, density, offset=1e6):
 @pytest.fixture(scope="module")
 def tank_runs():
     reference = simulate_tank([], 1e-12, 120e-9)
-    schedule, peak = tank_schedule(reference)
+    schedule, peak, _ = tank_schedule(reference)
     perturbed = simulate_tank(schedule.impulses, schedule.width, 120e-9)
     return reference, perturbed, schedule, peak
 
@@ -103,7 +103,7 @@ def test_tank_phase_noise_meets_the_closed_form(tank_runs):
     assert result.l_dbc == pytest.approx(10 * math.log10(closed_form(peak)), abs=0.3)
 
 
-def test_tank_qmax_twice_as_large_halves_gamma(tank_runs):
+def test_tank_qmax_twice_as_large_doubles_gamma(tank_runs):
     reference, perturbed, schedule, _ = tank_runs
     _, right = pnoise.measure_isf(reference, perturbed, schedule, [("tank", None)], {"tank": TANK_C}, 2.5e-9, 0.2e-9)
     _, doubled = pnoise.measure_isf(reference, perturbed, schedule, [("tank", None)], {"tank": 2 * TANK_C}, 2.5e-9, 0.2e-9)
@@ -252,6 +252,28 @@ def test_check_settled_names_the_worst_signal_in_both_orders():
     assert period == pytest.approx(1e-9, rel=1e-6, abs=0)
     with pytest.raises(EstimateError, match="does not oscillate"):
         pnoise.check_settled(time, {"one": steady, "quiet": 0.001 * steady}, 10e-9, 30e-9)
+
+
+def test_settle_time_follows_the_slowest_node_in_both_orders():
+    time = np.linspace(0, 200e-9, 400001)
+    wave = np.sin(2 * math.pi * 1e9 * time)
+    quick = 1.0 + 0.1 * np.exp(-time / 5e-9)
+    slow = 1.5 + 0.1 * np.exp(-time / 20e-9)
+    for nodes in ({"quick": quick, "slow": slow}, {"slow": slow, "quick": quick}):
+        settled, cause = pnoise.settle_time(time, {"wave": wave}, nodes, 200e-9)
+        assert cause == "slow"
+        assert settled == pytest.approx(20e-9 * math.log(0.1 / 5e-3), abs=1.5e-9)
+    drifting = 1.5 + 0.1 * time / 200e-9
+    with pytest.raises(EstimateError, match="still moves"):
+        pnoise.settle_time(time, {"wave": wave}, {"drifting": drifting}, 200e-9)
+
+
+def test_quadrature_lag_in_both_orders():
+    time = np.linspace(0, 20e-9, 200001)
+    i = np.sin(2 * math.pi * 1e9 * time)
+    q = np.sin(2 * math.pi * 1e9 * time - math.pi / 2)
+    assert pnoise.quadrature_lag(time, i, q, 2e-9, 18e-9) == pytest.approx(90, abs=0.1)
+    assert pnoise.quadrature_lag(time, q, i, 2e-9, 18e-9) == pytest.approx(270, abs=0.1)
 
 
 # files
@@ -407,7 +429,8 @@ def test_impulse_sources_carry_the_scheduled_charge():
     assert len(lines) == 2 and lines[0].startswith("IPULSE0 0 a PWL(0 0 ")
     values = [float(word) for word in lines[0].split("PWL(")[1].rstrip(")").split()]
     times, currents = np.array(values[0::2]), np.array(values[1::2])
-    charge = np.trapezoid(currents[times < 15e-9], times[times < 15e-9])
+    early = times < 15e-9
+    charge = float(np.sum(0.5 * (currents[early][1:] + currents[early][:-1]) * np.diff(times[early])))
     assert charge == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
@@ -433,8 +456,8 @@ def test_ngspice_tank_end_to_end(tmp_path):
     # pilot run to the first impulse
     run_tank(folder, "pilot", tank_lines("tank") + [".control", "set filetype=binary", "tran 2p 50n 30n 2p", "write pilot.raw v(tank)", ".endc"])
     pilot = pnoise.read_waveforms(os.path.join(folder, "pilot.raw"), ["tank"])
-    schedule, peak = tank_schedule(pilot)
-    frequency = 1 / (schedule.width * 32)
+    schedule, peak, period = tank_schedule(pilot)
+    frequency = 1 / period
 
     # impedance and noise with the tank port shorted
     lines = tank_lines("tank") + pnoise_bench.port_shorts(["tank"]) + [".control"]
