@@ -42,3 +42,23 @@ No start at ss_cold
 -------------------
 
 With the bias in place, the startup bench at ss_cold does not oscillate within 250 ns. One core on ideal supplies at ss_cold starts within 60 ns with 0.2 V of forward well bias and not at all with none. The bias holds VWELL at VDD until its reference is ready and then settles slowly: in bias_startup at ss_cold the forward bias stays near 0 V until about 130 ns and reaches 0.37 V only at 300 ns, against a final 0.42 V at 478 ns. Either the bias must reach 0.2 V of forward bias within a few tens of nanoseconds at ss_cold, or the core must start with none. This is open.
+
+Q leading at ff_hot
+-------------------
+
+At ff_hot the function bench locks with Q leading I (-90.0 degrees) although core I is started first, and the wrong_sense bench stays Q-leading at VTUNE 0.3 V (codes 0 and 15) while it recovers at VTUNE 1.5 V. The coupling lag that makes the I-leading mode the only stable one at tt and ss_cold is not enough at the fast corner, where the well capacitance is lower and the frequency higher. This is open.
+
+Phase noise set by the well level
+---------------------------------
+
+The first phase-noise estimate at tt is -79.1 dBc/Hz (pnoise at tt), and 99.9 % of it is the noise on VWELL. The loop regulates the replica's current, and the body effect moves that current only about 6 % for 0.1 V of well bias, so the loop turns the reference's relative current noise into about 1.7 V of well level a unit. At 85 C, where the loop rests at VDD and has no gain, the estimate is -114.5 dBc/Hz. The same sensitivity spreads the well level over 0.002 to 0.23 V of forward bias across 30 mismatch samples at tt. This is open.
+
+Buffer duty and enable
+----------------------
+
+A transmission gate in series with the buffer's feedback resistor rectified the first stage's swing and moved its bias point, so the duty was 4 to 6 % off. The enable cut now sits in an NMOS footer under every stage, which also keeps the trip points of the stages equal; with a footer in the first stage only, the duty at ss_cold with a 0.3 V input fell to 41 to 44 %. Through the 100 kOhm feedback resistor alone the input needs about 20 ns to reach its trip point after EN, so a preset pulse shorts it to the first output for 1.4 to 3.3 ns. Short pfet_01v8 devices leak about 53 nA per um at ff and 85 C, so with EN low every node is parked at VDD, where no PMOS has voltage across it (buffer bench, 1.9 nA at ff_hot).
+
+Phase-noise estimator
+---------------------
+
+A separate unperturbed reference run differed from the perturbed run by 1e-4 to 2e-4 rad an impulse, about the size of the phase steps, because the two runs took different time steps near each impulse. The bench now holds a perturbed and an unperturbed copy of the circuit in one run, sharing every source. Charges of alternating sign cut the slow response of the wells about in half, so every charge now has one sign. A 10 uF short on a node read its noise 23 % high at 1 MHz on a tank whose inductor goes to ground, so the shorts are 1 F.

@@ -58,8 +58,9 @@ The whole circuit works at the typical corner. Every figure below is from the sc
 | Steady amplitude ripple | at most 2 % | 0.03 % | function |
 | Source-well forward at 85 C | at most 0.3 V | 0.21 V | function at 85 C |
 | Phase error, mean plus 3 sigma | within 6 deg | 8.1 deg (not met) | function, 30 samples |
-| Trim margin | at least 0 MHz | 61 to 86 MHz over 1.62 to 1.98 V | trim |
+| Trim margin | at least 0 MHz | 61 to 86 MHz over 1.62 to 1.98 V (53 to 99 MHz over all three corners) | trim |
 | Model frequency error | at most 1 % | 2.2 % (not met) | model |
+| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -79.1 dBc/Hz (not met), 99.9 % from VWELL noise | pnoise |
 | Well loop phase margin | at least 45 deg | 59 deg at 11.5 MHz | bias_loop |
 | Bias settling | at most 1000 ns | 250 ns | bias_startup |
 
