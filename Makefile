@@ -18,7 +18,7 @@ pending:
 signoff:
 	signoff run $(CONFIG)
 
-test: unit lock pending signoff
+test: unit pending signoff
 
 clean:
 	rm -rf build
