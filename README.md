@@ -66,6 +66,8 @@ The whole circuit works at the typical corner. Every figure below is from the sc
 
 The function bench oscillates at 2.47 GHz at code 8 and VTUNE 0.9 V, with a tank swing of 1.85 V differential peak.
 
+The whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF OPEN in 44.8 minutes and used 315 CPU-minutes, about twice the plan's 150. Six of the 17 binding rows passed (function_tt, power, trim_coverage, loop_stability, bias_startup, buffer_enable), every other one is on the pending list, and the planted fault was caught. The runs that took the most were function (36 runs, up to 4.3 minutes each on the loaded machine), trim (9 runs, up to 5.8 minutes) and pnoise (7 runs, up to 12.1 minutes).
+
 ## Layout of the project
 
 spice/ holds one block a file and the top level (barley_quad.spice), benches/ the decks, model/ the Python model, the trim, the phase-noise estimator and the measures that the benches use, tests/ their unit tests, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review and the design notes.
