@@ -1,38 +1,48 @@
 Barley-Quad well-level loop bench
 
-* Each copy is the bias on its own supply with the real well load: a qvco_core with its headers off, on its inductors.
-* The loop is broken between the bias output (VWELL and the well network) and its well sense (the replica n-wells).
-* Middlebrook double injection at that point: copy 1 injects a voltage, copy 2 a current, copy 3 is closed and gives the operating point and the noise.
+* Each copy is the bias with its real well load, a qvco_core on its inductors. The loop is broken between
+* VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a current, copies 3 and 6 are closed.
+* Copies 4 to 6 hold the release timer at zero, so the bypass stays closed and the filter capacitor and the
+* wells sit on the loop output.
+* VDDS is driven from a source at 98.7 % of VDD, the switched rail's mean level while the core oscillates
+* (bias_startup). With the header on instead, .op would put the core at its metastable DC point, where it draws
+* a different current and its rail drop moves with VWELL. That path (VWELL, core current, header drop, replica)
+* adds positive feedback below the filter corner which the running core does not have in that form, so the
+* operating point, the margins and the noise here are those of the loop around a fixed rail.
 
-* copy 1, voltage injection
-VS1 VDD1 0 {vdd}
-REN1 VDD1 EN1 1k
-X1 VDD1 0 EN1 VW1 VS1N bias
-VINJ VS1N VW1 DC 0 AC 1
-XC1 VDD1 0 VDD1 VDD1 VW1 VT1 0 0 0 0 IP1 IN1 QP1 QN1 qvco_core
-XLI1 IP1 IN1 ind_q10
-XLQ1 QP1 QN1 ind_q10
-VVT1 VT1 0 0.9
+VS VDD 0 {vdd}
+REN VDD EN 1k
+VDSS VDDSS 0 {0.987*vdd}
 
-* copy 2, current injection
-VS2 VDD2 0 {vdd}
-REN2 VDD2 EN2 1k
-X2 VDD2 0 EN2 VW2 VS2N bias
-VJ2 VW2 VS2N DC 0
-IINJ 0 VS2N DC 0 AC 1
-XC2 VDD2 0 VDD2 VDD2 VW2 VT2 0 0 0 0 IP2 IN2 QP2 QN2 qvco_core
-XLI2 IP2 IN2 ind_q10
-XLQ2 QP2 QN2 ind_q10
-VVT2 VT2 0 0.9
+.subckt cell VDD EN VDDSS VLOOP VSENSE VWELL VDDS
+VMD VDD VDDB 0
+VMS VDDS VDDSB 0
+X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
+RDS VDDSS VDDS 0.01
+XC VDD 0 VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
+XLI IP IN ind_q10
+XLQ QP QN ind_q10
+VVT VT 0 0.9
+.ends
 
-* copy 3, closed
-VS3 VDD3 0 {vdd}
-REN3 VDD3 EN3 1k
-X3 VDD3 0 EN3 VW3 VW3 bias
-XC3 VDD3 0 VDD3 VDD3 VW3 VT3 0 0 0 0 IP3 IN3 QP3 QN3 qvco_core
-XLI3 IP3 IN3 ind_q10
-XLQ3 QP3 QN3 ind_q10
-VVT3 VT3 0 0.9
+* released
+X1 VDD EN VDDSS L1 S1 W1 D1 cell
+VINJ1 S1 L1 DC 0 AC 1
+X2 VDD EN VDDSS L2 S2 W2 D2 cell
+VJ2 L2 S2 DC 0
+IINJ2 0 S2 DC 0 AC 1
+X3 VDD EN VDDSS L3 L3 W3 D3 cell
+
+* bypassed
+X4 VDD EN VDDSS L4 S4 W4 D4 cell
+VINJ4 S4 L4 DC 0 AC 1
+VT4 x4.x.tm 0 0
+X5 VDD EN VDDSS L5 S5 W5 D5 cell
+VJ5 L5 S5 DC 0
+IINJ5 0 S5 DC 0 AC 1
+VT5 x5.x.tm 0 0
+X6 VDD EN VDDSS L6 L6 W6 D6 cell
+VT6 x6.x.tm 0 0
 
 * reference input for .noise
 VNIN NIN 0 DC 0 AC 1
@@ -41,33 +51,53 @@ RNIN NIN 0 1k
 .control
 * operating point and where the loop rests
 op
-let fwd_v = v(vdd3) - v(vw3)
-let i_replica_ua = @m.x3.xmrn.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let p_bias_mw = -i(vs3) * v(vdd3) * 1e3
-let at_clamp = v(x3.s) gt 0.1
-let at_vdd = fwd_v lt 1e-3
-print fwd_v i_replica_ua p_bias_mw at_clamp at_vdd
+let fwd_v = v(d3) - v(w3)
+let fwd_bypassed_v = v(d6) - v(l6)
+let i_replica_ua = @m.x3.x.xmrn.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let p_bias_mw = (v.x3.vmd#branch * v(vdd) + v.x3.vms#branch * v(d3)) * 1e3
+let at_clamp = v(x3.x.y) gt (v(vdd) - 0.25)
+let at_vdd = fwd_v lt 2e-3
+print fwd_v fwd_bypassed_v i_replica_ua p_bias_mw at_clamp at_vdd
 
-* loop gain, T = (Tv Ti - 1)/(Tv + Ti + 2)
-ac dec 40 1k 1g
-let tv = -v(vw1)/v(vs1n)
+* loop gain in both filter states, T = (Tv Ti - 1)/(Tv + Ti + 2)
+ac dec 20 1k 1g
+let tv = -v(l1)/v(s1)
 let ti = -i(vj2)/(1 + i(vj2))
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
+let tvb = -v(l4)/v(s4)
+let tib = -i(vj5)/(1 + i(vj5))
+let tlb = (tvb*tib - 1)/(tvb + tib + 2)
+let tdbb = db(tlb)
+let tphb = 180/pi*cph(tlb)
+meas ac dc_gain_db find tdb at=1e3
 meas ac ph_dc find tph at=1e3
 meas ac ugf when tdb=0 fall=1
 meas ac ph_ugf find tph at=ugf
+meas ac ph_dcb find tphb at=1e3
+meas ac ugfb when tdbb=0 fall=1
+meas ac ph_ugfb find tphb at=ugfb
 * phase taken from its low-frequency value, which is 0 for negative feedback
 let ugf_mhz = ugf/1e6
-let pm_deg = 180 + ph_ugf - ph_dc
-print ugf_mhz pm_deg
+let ugf_bypassed_mhz = ugfb/1e6
+let pm_released_deg = 180 + ph_ugf - ph_dc
+let pm_bypassed_deg = 180 + ph_ugfb - ph_dcb
+let pm_deg = pm_released_deg
+if pm_bypassed_deg < pm_released_deg
+  let pm_deg = pm_bypassed_deg
+end
+print dc_gain_db ugf_mhz ugf_bypassed_mhz pm_released_deg pm_bypassed_deg pm_deg
 
-* well-level noise at 1 MHz
-noise v(vw3) VNIN lin 1 1meg 1meg
+* noise at 1 MHz, filtered well level and loop output
+noise v(w3) VNIN lin 1 1meg 1meg
 setplot noise1
 let vwell_noise_nv = onoise_spectrum * 1e9
 print vwell_noise_nv
+noise v(l3) VNIN lin 1 1meg 1meg
+setplot noise2
+let vloop_noise_nv = onoise_spectrum * 1e9
+print vloop_noise_nv
 .endc
 
 .end

@@ -6,11 +6,20 @@ Barley-Quad start-up bench
 * enable with a 100 ps edge
 VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 
-.save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+.save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.enb_q)
+
+* A 10 ps step limit holds t90 to a fraction of a cycle in under half the time of a 2.5 ps limit.
+.options klu
 
 .control
-* The final amplitude is taken after 150 ns, five bias time constants and more.
-tran 2.5p 250n
+* Stop 160 ns after EN, so that a t90 up to the 100 ns limit still leaves the 60 ns settled tail
+* that the t90 measure needs.
+tran 10p 162.1n
+
+* release of core Q after EN
+meas tran q_release when v(xdut.enb_q)=0.8 fall=1
+let q_release_ns = (q_release - 2.05e-9)*1e9
+print q_release_ns
 
 set wr_singlescale
 set wr_vecnames

@@ -62,3 +62,43 @@ Phase-noise estimator
 ---------------------
 
 A separate unperturbed reference run differed from the perturbed run by 1e-4 to 2e-4 rad an impulse, about the size of the phase steps, because the two runs took different time steps near each impulse. The bench now holds a perturbed and an unperturbed copy of the circuit in one run, sharing every source. Charges of alternating sign cut the slow response of the wells about in half, so every charge now has one sign. A 10 uF short on a node read its noise 23 % high at 1 MHz on a tank whose inductor goes to ground, so the shorts are 1 F.
+
+Coupling lag too small at the fast corner
+-----------------------------------------
+
+The single 1 kOhm and 80 fF section lagged each well 28 to 41 degrees, and the back-gate current of a PMOS in deep triode at the tank peaks leads the well by 34 to 43 degrees, so the net coupling phase was -4.8 to +7.9 degrees and ff_hot locked with Q leading. The replay run (coupling bench) records the coupled cores, replays the tank and rail waveforms into one PMOS pair with the wells as recorded, held at DC and swapped to the other mode, and takes the phase of the mode-selective current against the driving tank. Single sections of 250 to 650 fF with 1.5 to 2.4 kOhm reached 16 to 30 degrees at ff and -40 C and passed about half the well swing at ss and 85 C. Two sections (820 fF, 760 Ohm, 34 fF to VSS, 760 Ohm) now give 33 to 145 degrees of net lag over the five points, and ff_hot locks with I leading (scratch function runs at tt and ff_hot, 90.0 degrees).
+
+Q-leading start kept at ff_hot, code 0, VTUNE 0.3 V
+--------------------------------------------------
+
+At ff_hot, code 0 and VTUNE 0.3 V (2.85 GHz) a start with Q kicked first stays Q-leading (wrong_sense, -90.16 degrees), although the replay reads 107 degrees of net lag there. The well swing depends on the mode there, 0.16 V with I leading against 0.25 V with Q leading, so the replay, taken in the I-leading mode, does not decide the sense at that point. Networks that return there (single sections of 310 to 820 fF with 760 Ohm) swing the wells 0.35 to 0.48 V, beyond the 0.22 V that the junction allows at 85 C. This is open. The architecture's fallback, an amplitude loop or a regulated core rail that removes the triode lead, has not been tried.
+
+Start order does not set the sense alone
+----------------------------------------
+
+Core Q is now released by a peak detector on core I's tank, at 60 to 100 % of core I's final amplitude, and a latch holds the release until EN falls. Before the release, core I's signal reaches core Q's tank through core Q's wells at 3 to 5 % of its amplitude and about 45 degrees on the Q-leading side, so core Q grows from that seed and reaches I leading through the lock transient. t90 is 14 ns at tt and 35 ns at ff_hot (startup). The noise seed no longer decides the start.
+
+Detector loading and false releases
+-----------------------------------
+
+The first detector coupled its reference gate from both tank nodes, which load each other in antiphase, so each 9 fF MIM loaded its tank with its full value (13.9 fF) and its mismatch was a tank mismatch. The reference gate is now the resistive mean of the two follower gates, and the load fell to 5.95 fF a node, mirrored by a dummy detector on core Q. A comparator with its tail in triode at inputs near 0.3 V, and a blanking RC that finished during a supply ramp before the bias ran, each released core Q with no signal on core I. Wide short inputs in their own wells, blanking from the bias mirror and a hold that clears the latch fixed both.
+
+Well level slow and filter release shifted
+------------------------------------------
+
+The bias now refers its replica and clamp to core I's switched rail, and an output filter of 3.8 MOhm and 0.5 pF (with the wells' own 3.6 pF) brings the filtered well level to 13.8 nV per root Hz at 1 MHz at tt (bias_loop), against 1.2 uV at the loop output. Three faults remain. The reference is ready only 40 to 45 ns after EN at ss_cold, and the wells then slew against their 3.6 pF, so the start level comes at 158 ns there and the loop settles in 129 ns at tt (bias_startup). The wells draw DC current (rectified at the swing peaks, and junction leakage at 85 C), and through the filter resistor that shifts the well level by 18 to 35 mV at the release and keeps it moving after. The bias draws 0.338 mW at ff_hot. A filter resistor small enough for 2 mV at the release needs about 160 pF for the same corner, so the loop's own noise must fall instead. This is open.
+
+Loop bench with the header on
+-----------------------------
+
+With the load core's header on, the DC operating point of bias_loop put the core at its balanced rest, where the core current moves the header drop and the replica sees it about six times more strongly than its well, so the broken loop read -180 degrees at DC. The bench now drives the switched rail from a source at its running level, 98.7 % of VDD, and states that its margins are those of the loop around a fixed rail.
+
+Switched rail renamed
+---------------------
+
+qvco_core now brings core I's switched rail out as a port for the bias, so inside the top level that node is xdut.vdds_i, not xdut.xcore.vdds_i. The function bench and the waveform measure probed the old name and failed. Both now use the port's name.
+
+Sign-off run time
+-----------------
+
+The first whole sign-off run used 315 CPU-minutes. The trrandom start noise forced a time point every 10 ps, and every whole-circuit deck ran at a 2.5 ps step limit. The start noise now steps every 50 ps at 0.67 uA rms, the same density, the function bench runs at a 5 ps limit with KLU, and the start-up and re-enable benches at 10 ps. A 160 ns function run at tt fell from about 330 s to 154 s of CPU with the frequency 0.03 % and the I/Q lag 0.02 degrees apart (scratch runs of the first landing's circuit); KLU took a further 15 % off a 60 ns run with the same time points. The phase-noise bench now injects impulses on one side of each symmetric pair and mirrors the other, which halves its long paired run.

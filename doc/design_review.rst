@@ -58,6 +58,51 @@ The plan was reviewed once before design work, as three independent readings tha
      - At least 190 MHz a code, bank DNL under 0.25 LSB, 10 MHz of margin a side.
      - trim at three supplies a corner.
 
+Second round
+------------
+
+Revision 2 of the plan followed the first whole-circuit landing, and one independent reading worked cases through its changes: the coupling network, the start order, the well level and its filter, the phase-error and tuning budgets, and the CPU plan. Nothing was simulated in that reading. A separate reading of the plan and the specification found further cases (S1 to S5), of which S3 belongs to the start order and is entered here; the others are entered with the parts they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R10
+     - A filter slow enough to cut 1.6 uV to 15 nV at 1 MHz, released while the loop still moves, traps up to 0.1 V of well level that drains for about 80 us. Bypassed, its capacitor puts a pole inside the loop.
+     - blocks rows
+     - The loop must settle within 60 ns, the filter capacitor sits on the loop output while bypassed, and the bypass opens on a timer after the loop has settled. Still open: the wells draw DC current through the filter resistor, so the release shifts the well level by 18 to 35 mV.
+     - bias_loop prints the margin in both filter states; bias_startup prints release_error_mv at every corner; function fails if VWELL moves more than 5 mV in its window.
+   * - R11
+     - One RC section passes at most 1/(w R C_well) of its drive, so a larger series resistor for more lag cuts the coupling by about 30 %.
+     - blocks a row
+     - Two RC sections, sized with the well capacitance, give 33 to 145 deg of net lag with the well swing near its junction limit at ff_hot.
+     - coupling_phase at every corner and at both crossings; well_swing_hot; phase_error over 30 samples.
+   * - R12
+     - The temperature drift at both ends of the tuning range needs about 250 MHz a code, not 190.
+     - blocks a row
+     - Each code tunes at least 250 MHz; the trim sweeps the chosen code at both temperature ends.
+     - trim at three supplies a corner (the trim performed once at 1.8 V and 27 C comes with the trim work).
+   * - R13
+     - A start delay built as an RC is only partly discharged by a 100 ns EN low, so core Q is released early on re-enable and the seed decides the sense.
+     - blocks a row
+     - Core Q is released by a detector on core I's tank through a latch, and EN low clears the latch, the detector's hold and every timer at once.
+     - restart_time at ss_cold.
+   * - R14
+     - Each 20 kOhm well feed makes 18 to 20 nV per root Hz, so a 15 nV limit at the wells fails with a noiseless loop.
+     - risks a row
+     - The 15 nV limit sits on the filtered VWELL, and the four feeds are budgeted apart and counted by the estimator.
+     - bias_loop prints vwell_noise_nv of the filtered node; pnoise prints the well-network share.
+   * - S3
+     - Core Q released a few ns after core I grows from noise at ss_cold, and with a lock time constant of about 30 ns or more a start near the wrong mode takes past 100 ns.
+     - blocks a row
+     - Core Q is released only once core I has reached more than half its amplitude (60 to 100 %). Core I still seeds core Q through its wells while core Q is off, about 45 deg on the Q-leading side, so the lock transient remains in t90.
+     - startup_time at ss_cold over 10 samples; restart_time.
+
 Later changes
 -------------
 

@@ -20,13 +20,14 @@ CIP IP_O 0 100f
 CIN IN_O 0 100f
 CQP QP_O 0 100f
 CQN QN_O 0 100f
-INIP xdut.ip 0 DC 0 TRRANDOM(2 10p 0 1.5u 0)
-ININ xdut.in 0 DC 0 TRRANDOM(2 10p 0 1.5u 0)
-INQP xdut.qp 0 DC 0 TRRANDOM(2 10p 0 1.5u 0)
-INQN xdut.qn 0 DC 0 TRRANDOM(2 10p 0 1.5u 0)
+INIP xdut.ip 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+ININ xdut.in 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQP xdut.qp 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQN xdut.qn 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 IKI xdut.in xdut.ip PULSE(0 2m 0.2n 20p 20p 80p 1)
 IKQ xdut.qn xdut.qp PULSE(0 2m 0.3n 20p 20p 80p 1)
 .save v(vtune) v(xdut.ip) v(xdut.in)
+.options klu
 .control
 tran 5p {stop}
 set wr_singlescale

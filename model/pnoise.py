@@ -572,8 +572,12 @@ class Estimate:
         return to_dbc(self.linear)
 
 
-def measure_isf(reference, perturbed, schedule, observe, capacitance, window, guard):
+def measure_isf(reference, perturbed, schedule, observe, capacitance, window, guard, mirrors=None):
     """ISF of every node in capacitance from one perturbed run against its unperturbed reference.
+
+    mirrors maps a node that takes no impulses to the node of the same differential pair that does. Its
+    ISF is that node's half a period later, scaled by the ratio of their qmax, which holds in a circuit
+    that is symmetric about the pair.
 
     observe lists the signals whose mean phase is the oscillator's phase, each a (plus, minus) pair of
     nodes (minus may be None). The phase of an impulse is counted from the rising crossing of the first
@@ -621,9 +625,12 @@ def measure_isf(reference, perturbed, schedule, observe, capacitance, window, gu
     phases = injection_phases(perturbed["time"], signal(perturbed, first_pair), found[next(iter(found))].level, moments)
 
     # scale each node's steps to Gamma
+    mirrors = mirrors or {}
     edges = found[next(iter(found))].edges
-    isfs = []
+    isfs = {}
     for node, node_capacitance in capacitance.items():
+        if node in mirrors:
+            continue
         mine = np.array([item.node == node for item in schedule.impulses])
         if not mine.any():
             raise EstimateError(f"no impulse was given to node {node}")
@@ -633,14 +640,31 @@ def measure_isf(reference, perturbed, schedule, observe, capacitance, window, gu
         charges = np.array([item.charge for item in schedule.impulses])[mine]
         gamma = node_capacitance * peak * steps[mine] / charges
         coefficients = isf_coefficients(phases[mine], gamma)
-        isfs.append(NodeISF(node, phases[mine], gamma, node_capacitance, peak, coefficients))
+        isfs[node] = NodeISF(node, phases[mine], gamma, node_capacitance, peak, coefficients)
     unknown = {item.node for item in schedule.impulses} - set(capacitance)
     if unknown:
         raise EstimateError(f"impulses at {sorted(unknown)[0]}, which has no capacitance")
-    return 1.0 / period, isfs
+
+    # mirror the other side of each pair
+    for node, source in mirrors.items():
+        if node not in capacitance or source not in isfs:
+            raise EstimateError(f"mirror {node} of {source} needs both a capacitance and a measured ISF")
+        if node not in reference:
+            raise EstimateError(f"node {node} is not in the reference run")
+        if any(item.node == node for item in schedule.impulses):
+            raise EstimateError(f"node {node} takes impulses and is mirrored too")
+        isfs[node] = mirror_isf(isfs[source], node, capacitance[node], peak_voltage(reference["time"], reference[node], edges))
+    return 1.0 / period, [isfs[node] for node in capacitance]
 
 
-def estimate(reference, perturbed, schedule, observe, capacitance, spectra, offset=1e6, window=1.5e-9, guard=0.2e-9):
+def mirror_isf(source, node, capacitance, peak):
+    """ISF of the node opposite source in a symmetric differential pair: source's, half a period later."""
+    phases = np.mod(source.phases + math.pi, 2.0 * math.pi)
+    gamma = source.gamma * (capacitance * peak) / source.qmax
+    return NodeISF(node, phases, gamma, capacitance, peak, isf_coefficients(phases, gamma))
+
+
+def estimate(reference, perturbed, schedule, observe, capacitance, spectra, offset=1e6, window=1.5e-9, guard=0.2e-9, mirrors=None):
     """Phase noise at offset from the ISF and the port current spectra.
 
     This is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
@@ -649,6 +673,6 @@ def estimate(reference, perturbed, schedule, observe, capacitance, spectra, offs
     enters through the DC term of the ISF at the offset. Noise that acts only by modulating a node outside
     the ISF nodes (a varactor gate, for one) counts only through the current it drives into them.
     """
-    frequency, isfs = measure_isf(reference, perturbed, schedule, observe, capacitance, window, guard)
+    frequency, isfs = measure_isf(reference, perturbed, schedule, observe, capacitance, window, guard, mirrors)
     contributions = phase_noise(isfs, spectra, offset, frequency)
     return Estimate(frequency, isfs, contributions, sum(contributions.values()))

@@ -15,6 +15,10 @@ from model.pnoise import EstimateError
 PORTS = ["xdut.ip", "xdut.in", "xdut.qp", "xdut.qn",
          "xdut.xcore.iwp", "xdut.xcore.iwn", "xdut.xcore.qwp", "xdut.xcore.qwn"]
 OBSERVE = [("xdut.ip", "xdut.in"), ("xdut.qp", "xdut.qn")]
+
+# Each core is symmetric about its tank, so the minus side of every pair takes its ISF from the plus side.
+MIRRORS = {"xdut.in": "xdut.ip", "xdut.qn": "xdut.qp", "xdut.xcore.iwn": "xdut.xcore.iwp", "xdut.xcore.qwn": "xdut.xcore.qwp"}
+IMPULSE_PORTS = [port for port in PORTS if port not in MIRRORS]
 OFFSET = 1e6
 PHASES = 16
 SPACING = 5e-9
@@ -260,7 +264,7 @@ def transient_deck(title, paths, schedule, stop, raw, start=0.0):
     lines += start_noise(copies)
     saved = [f"v({node})" for node in PORTS + ["xdut.vwell"]]
     if schedule is not None:
-        lines += ["* charge impulses into XDUT only"] + impulse_sources(schedule, PORTS)
+        lines += ["* charge impulses into XDUT only"] + impulse_sources(schedule, IMPULSE_PORTS)
         saved += [f"v({node.replace('xdut.', 'xref.', 1)})" for node in PORTS + ["xdut.vwell"]]
     saved = " ".join(saved)
     lines += [f".save {saved}", ".options klu", ".control", "set filetype=binary",
@@ -338,7 +342,7 @@ def main():
         # run the pair, impulses into XDUT and XREF left alone
         edges = next(iter(found.values())).edges
         peaks = {port: pnoise.peak_voltage(pilot["time"], pilot[port], edges) for port in PORTS}
-        schedule = make_schedule(edges, period, PORTS, capacitance, peaks, first)
+        schedule = make_schedule(edges, period, IMPULSE_PORTS, capacitance, peaks, first)
         schedule.write(os.path.join(folder, "schedule.json"))
         print(f"pnoise: {len(schedule.impulses)} impulses up to {schedule.end * 1e9:.0f} ns; pair run", flush=True)
         with open(os.path.join(folder, "pair.sp"), "w") as handle:
@@ -351,7 +355,7 @@ def main():
 
         # estimate
         schedule = pnoise.read_schedule(os.path.join(folder, "schedule.json"))
-        result = pnoise.estimate(reference, perturbed, schedule, OBSERVE, capacitance, spectra, OFFSET)
+        result = pnoise.estimate(reference, perturbed, schedule, OBSERVE, capacitance, spectra, OFFSET, mirrors=MIRRORS)
         with open(paths[1]) as handle:
             cells = parse_cells(handle.read())
         with open(paths[2]) as handle:
@@ -362,7 +366,7 @@ def main():
         return 1
 
     # report
-    print("pnoise: estimate from the ISF of eight nodes and .noise at the DC operating point, not a periodic noise analysis")
+    print("pnoise: estimate from the ISF of eight nodes (four with impulses, four mirrored) and .noise at the DC operating point, not a periodic noise analysis")
     for isf in result.isfs:
         print(f"  ISF {isf.node}: rms {isf.rms:.3f}, dc {isf.dc:+.4f}, qmax {isf.qmax * 1e12:.4g} pC "
               f"({isf.capacitance * 1e15:.4g} fF at {isf.peak:.3f} V peak)")

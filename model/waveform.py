@@ -7,6 +7,14 @@ import sys
 import numpy as np
 
 
+# The well level must have settled before the steady window, so it may move this much within it.
+VWELL_DRIFT_LIMIT = 5e-3
+
+
+# Core I's switched rail is a port of qvco_core, for the bias, so it carries the top level's name.
+RAILS = {"i": "xdut.vdds_i", "q": "xdut.xcore.vdds_q"}
+
+
 class MeasureError(Exception):
     pass
 
@@ -162,8 +170,8 @@ def junction_forward(waves, start):
     time = waves["time"]
     after = time >= start
     worst = -math.inf
-    for rail, wells in (("xdut.xcore.vdds_i", ("xdut.xcore.iwp", "xdut.xcore.iwn")),
-                        ("xdut.xcore.vdds_q", ("xdut.xcore.qwp", "xdut.xcore.qwn"))):
+    for rail, wells in ((RAILS["i"], ("xdut.xcore.iwp", "xdut.xcore.iwn")),
+                        (RAILS["q"], ("xdut.xcore.qwp", "xdut.xcore.qwn"))):
         for well in wells:
             worst = max(worst, float(np.max((signal(waves, rail) - signal(waves, well))[after])))
     return worst
@@ -179,7 +187,7 @@ def oxide_maximum(waves, start):
 
     stress = []
     for core, plus, minus in (("i", "xdut.ip", "xdut.in"), ("q", "xdut.qp", "xdut.qn")):
-        rail = node(f"xdut.xcore.vdds_{core}")
+        rail = node(RAILS[core])
         p, n = node(plus), node(minus)
         wells = (node(f"xdut.xcore.{core}wp"), node(f"xdut.xcore.{core}wn"))
         # The bulk faces the gate only in accumulation; in inversion the channel does.
@@ -191,9 +199,29 @@ def oxide_maximum(waves, start):
     return max(float(np.max(np.abs(wave))) for wave in stress)
 
 
+def level_drift(waves, name, start, stop, limit, slice_span=5e-9):
+    """Spread of the means of a slow node over slices of [start, stop]; fails above limit.
+
+    Taking slice means keeps the carrier ripple that the wells feed back out of a figure about the DC level.
+    """
+    time = waves["time"]
+    count = int((stop - start) // slice_span)
+    if count < 2:
+        raise MeasureError(f"the window {start:.3g} to {stop:.3g} s holds fewer than two {slice_span:.3g} s slices")
+    level = signal(waves, name)
+    means = []
+    for index in range(count):
+        grid = np.linspace(start + index * slice_span, start + (index + 1) * slice_span, 257)
+        means.append(float(np.mean(np.interp(grid, time, level))))
+    spread = max(means) - min(means)
+    if spread > limit:
+        raise MeasureError(f"{name} moves {1e3 * spread:.2f} mV over the steady window, more than {1e3 * limit:.1f} mV")
+    return spread
+
+
 # start-up figure
 
-def startup_time(waves, enable_time, settle_span=100e-9, final_span=50e-9):
+def startup_time(waves, enable_time, settle_span=60e-9, final_span=30e-9):
     """Time from enable until both tanks stay above 90 % of their final amplitude with I leading Q."""
     time = waves["time"]
     end = time[-1]
@@ -212,7 +240,7 @@ def startup_time(waves, enable_time, settle_span=100e-9, final_span=50e-9):
         quarter = len(late) // 4
         drift = abs(late[-quarter:].mean() - late[:quarter].mean()) / late.mean()
         if drift > 0.01:
-            raise MeasureError(f"tank {name} amplitude still moves {100 * drift:.2f} % over the last 100 ns")
+            raise MeasureError(f"tank {name} amplitude still moves {100 * drift:.2f} % over the last {settle_span * 1e9:.0f} ns")
         final = amplitudes[crossings[:-1] >= end - final_span].mean()
         cycles[name] = (crossings, amplitudes, final)
 
@@ -228,7 +256,7 @@ def startup_time(waves, enable_time, settle_span=100e-9, final_span=50e-9):
         if len(later) == 0 or not 0.0 < (later[0] - begin) / (finish - begin) < 0.5:
             settled_at = max(settled_at, finish)
     if settled_at >= end - settle_span:
-        raise MeasureError("amplitude or I/Q sense not settled before the last 100 ns")
+        raise MeasureError(f"amplitude or I/Q sense not settled before the last {settle_span * 1e9:.0f} ns")
     return (settled_at - enable_time) * 1e9
 
 
@@ -246,6 +274,7 @@ def main(argv):
         if argv[1] == "function":
             steady = timing["t_steady"]
             figures = steady_figures(waves, steady, waves["time"][-1])
+            figures["vwell_drift_mv"] = 1e3 * level_drift(waves, "xdut.vwell", steady, waves["time"][-1], VWELL_DRIFT_LIMIT)
             figures["vsw_fwd_v"] = junction_forward(waves, enable)
             figures["vmax_ox_v"] = oxide_maximum(waves, enable)
         else:

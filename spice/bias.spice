@@ -1,105 +1,153 @@
 * bias
 
-.subckt bias VDD VSS EN VWELL VSENSE
+.subckt bias VDD VSS EN VDDS VWELL VLOOP VSENSE
 
 * enable
 XIENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * constant-gm reference
-* K = 4 in weak inversion with about 47 kOhm gives a PTAT current near 1.3 uA at tt
-XMN1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMN2a pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMN2b pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMN2c pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMN2d pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XR1 ns VSS VSS sky130_fd_pr__res_high_po W=0.35 L=50
-* lvt mirror for headroom at 1.62 V and -40 C
+* 16 um of poly gives about 4.8 uA at tt. The 2 um devices keep ng light, so the reference settles in about 40 ns at ss_cold.
+XMN1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2a pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2b pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2c pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2d pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1 ns VSS VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XMP1 ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP1 pg EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 ng enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CTAT current for the clamp
-* Two stacked lvt diodes at the reference current less one Vgs, across 250 um of poly, give about 2.5 uA falling with temperature.
+* about 10 uA through 62 um of poly, nearly flat in temperature; the MIM from EN lifts vd at the edge
 XMVD vd pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD1 vd vd vm VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2 vm vm VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX c vd f VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRX f VSS VSS sky130_fd_pr__res_high_po W=0.35 L=250
+XRX f VSS VSS sky130_fd_pr__res_high_po W=0.35 L=62
 XMPC c c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP2 c EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCKV EN vd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMDN2 vd enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* su stays high until the reference runs; the MIM from EN lifts it at once on an EN edge or a supply ramp, which a weak pull-up alone did not do.
-* L 16 keeps the pull-up near 0.7 uA
+* su stays high until the reference runs; the MIM from EN lifts it at once on an EN edge or a supply ramp
 XMS2 su enb VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3 su ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMS3 su ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSR su enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCSU EN su sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ready flag
-* rdy is su delayed by about 10 ns, and holds the comparison node at its preset while the reference comes up
+* not-ready flag
+* nrdy is su delayed by about 10 ns
 XRD su sud VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCD1 VSS sud VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XID1P sudb sud VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID1N sudb sud VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XID2P rdy sudb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XID2N rdy sudb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID2P nrdy sudb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID2N nrdy sudb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* switched rail detect
+* sw stays high while VDDS is more than about one threshold below VDD
+* Hold the outputs at VDD until the switched rail is up. Releasing them earlier lets the rail edge kick VWELL above VDD through the filter capacitor.
+XSDP sw VDDS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN sw EN VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIP swb sw VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIN swb sw VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold release, NAND of EN, rail up and reference running
+* The reference running stands for the supply being up, so a supply ramp with EN high keeps the wells at VDD until the clamp is valid.
+XSUP sub su VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUN sub su VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHNP runb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHNQ runb swb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHNR runb sub VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHNA runb EN hn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHNB hn swb hn2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHNC hn2 sub VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHIP run runb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHIN run runb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * replica of one core half
-* exactly 1/12 of lc_core's half (pfet 144/12, nfet_lvt 18/12), its n-well on the sensed well level
-XMRP g g VDD VSENSE sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMRN g g rs VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* footer cuts the 123 uA at EN low with a 2 mV drop
-XMRF rs EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMRU g EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet 2 um and nfet_lvt 0.42 um, the narrowest nfet. That is 1/72 and 1/43 of a core half, and the target takes up the difference.
+* The n-well sits on the sensed level.
+XMRP g g VDDS VSENSE sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN g g rs VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRF rs EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica current against the target
-* The 1 um copy carries about 1/8.8 of the replica, not 1/12, because of its narrow width.
-XMCP xc g VDD VSENSE sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the 1 um copy carries about half the replica current
+XMCP xc g VDDS VSENSE sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCD xc xc VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMCM ym xc VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascodes put about 10 MOhm on y, 26 dB of loop gain
 XMCMC y vcn ym VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 5.3 times the reference current, so that the loop rests at 0.10 V forward at tt
-XMTP yp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6.15 nf=2 ad=0.8918 as=1.784 pd=6.73 ps=13.46
+* W 1.8 sets the target so that the loop rests near 0.10 V forward at tt
+XMTP yp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.8 nf=1 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
 XMTPC y vcp yp VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode biases
 XMBNI vcn pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBPI vcp ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBPI vcp ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dominant pole
-* with the output gate, 15 MHz of unity gain at 62 deg of margin
-XCY y VSS sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XCY y VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMYD y enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * comparison node preset
-XMPRE ypre ypre VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPRI ypre pg vpre VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPRS vpre sudb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPSW y rdy ypre VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* While nrdy is high y is pulled to VDD, so the output sits on the clamp (not at VDD) until the loop takes over.
+XPY y sudb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clamp generator
-* The CTAT copy less 1.5 times the reference current sets a slope near -2.4 mV/K. The 2 um fingers keep the 20:1 limiter mirror exact, which a single narrow finger did not.
-XMGA cl c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5.0 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMGB cl ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=14.8 nf=3 ad=2.861 as=2.861 pd=20.89 ps=20.89
-XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 7.2/4 of the CTAT current less 5.92/2 of the reference current gives a clamp of 0.32, 0.16 and 0.03 V at -40, 27 and 85 C (tt)
+XMGA cl c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMGB cl ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.92 nf=1 ad=1.717 as=1.717 pd=12.42 ps=12.42
+* limiter ratio 20, small enough at L 0.5 for cl to settle in the start-up window
+XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLR cl enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output
-* 16.6 kOhm pull-up, 6 uA for 0.1 V of forward bias; the limiter in series caps the pull-down at the clamp
-XRW VDD VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-* weak inversion for the most gm a microamp
-XMS VWELL y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-* decoupling to VDD, small because it sits inside the loop
-XCDW VDD VWELL sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-* VWELL held at VDD until the reference is ready, supply ramp included
-XMWU VWELL sudb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.8 kOhm to VDDS through its switch, so the clamp is R times the limiter current and refers to the switched rail.
+* The switch's n-well is on VDD. On VDDS its drain would forward-bias into the floating rail while the output is held at VDD.
+* The wells load the output with about 3.6 pF, which puts the output pole near 12 MHz while the bypass is closed.
+XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XRW1 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW2 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW3 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW4 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW5 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW6 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+* pull-down and its limiter
+XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=20 ad=2.9 as=3.045 pd=25.8 ps=27.09
+XCL VDDS VLOOP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* hold at VDD while EN is low, the rail is down or the reference is not running
+XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output filter
+* 3.8 MOhm into 0.5 pF and the wells' own 3.6 pF put the corner near 10 kHz, 14 nV at 1 MHz at tt
+XRF1 VLOOP f1 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF2 f1 f2 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF3 f2 f3 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF4 f3 VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XCF VDDS VWELL sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+* bypass switch and hold
+XMBY VLOOP bypg VWELL VLOOP sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMWW VWELL run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* release timer
+* About 100 ns from the end of nrdy. Both reset devices discharge the timer at once when EN falls or the reference restarts.
+XTP1 tp1 runb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP2 tp2 nrdy tp1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=240
+XCT tm VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XTN1 tm runb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN2 tm nrdy VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTIP tmb tm VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTIN tmb tm VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTOP bypg tmb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTON bypg tmb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

@@ -1,6 +1,6 @@
 * qvco_core
 
-.subckt qvco_core VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN
+.subckt qvco_core VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I
 
 * core headers
 * W 480 holds the drop under 2 % of VDD at the oscillating current of every corner
@@ -30,16 +30,30 @@ XBQ QP QN D0 D1 D2 D3 VDD VSS band_bank
 
 * well coupling
 * Core Q drives the wells of core I directly and core I drives the wells of core Q crossed, so I leads Q.
-* The 1 kOhm in series lags the well signal about 50 deg behind its source. This lag, not the start order, is what makes the I-leading mode the only stable one; with no lag the cores lock tens of degrees off quadrature.
-* 80 fF against about 100 fF of well keeps the well swing near 0.2 V peak at the largest tank swing
-XKI1 QP KI1 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
-XKI2 QN KI2 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
-XKQ1 IN KQ1 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
-XKQ2 IP KQ2 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
-XRKI1 KI1 IWP VSS sky130_fd_pr__res_high_po W=0.69 L=1
-XRKI2 KI2 IWN VSS sky130_fd_pr__res_high_po W=0.69 L=1
-XRKQ1 KQ1 QWP VSS sky130_fd_pr__res_high_po W=0.69 L=1
-XRKQ2 KQ2 QWN VSS sky130_fd_pr__res_high_po W=0.69 L=1
+* Two RC sections lag each well 77 to 124 deg behind its driving tank node. The PMOS, deep in triode at the
+* tank peaks, turns its mode-selective injection up to 43 deg back towards the drive, and the 33 to 145 deg
+* of lag left over at the corners and band ends favours I leading Q. A single section of the same lag passes
+* less well swing, and half as much at ss and 85 C.
+* 820 fF carries the drive with little loss in front of the 150 to 190 fF of well
+XKI1 QP KI1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XKI2 QN KI2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XKQ1 IN KQ1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XKQ2 IP KQ2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* 760 Ohm a section, most of it the end resistance of the res_high_po
+XRKI1 KI1 LI1 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKI2 KI2 LI2 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKQ1 KQ1 LQ1 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKQ2 KQ2 LQ2 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+* 34 fF centres the net lag near 90 deg between ff at -40 C and ss at 85 C, and wiring will add to it once drawn
+XKSI1 LI1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XKSI2 LI2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XKSQ1 LQ1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XKSQ2 LQ2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* second section into the well
+XRKWI1 LI1 IWP VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKWI2 LI2 IWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKWQ1 LQ1 QWP VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKWQ2 LQ2 QWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
 
 * well feeds from VWELL
 * 20 kOhm is far above the well's own impedance at 2.44 GHz, so it sets no phase

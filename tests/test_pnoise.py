@@ -122,6 +122,25 @@ def test_tank_negated_charges_swap_the_sign(tank_runs):
     assert np.mean(flipped[0].gamma * np.cos(flipped[0].phases)) == pytest.approx(-correlation, rel=1e-9, abs=0)
 
 
+def test_mirrored_node_is_half_a_period_later(tank_runs):
+    print("a mirrored node of the tank: same rms, odd harmonics negated, a missing source fails")
+    reference, perturbed, schedule, _ = tank_runs
+    opposite = {**reference, "opposite": -reference["tank"]}
+    _, isfs = pnoise.measure_isf(opposite, perturbed, schedule, [("tank", None)], {"tank": TANK_C, "opposite": TANK_C},
+                                 2.5e-9, 0.2e-9, {"opposite": "tank"})
+    measured, mirrored = isfs
+    assert mirrored.node == "opposite"
+    assert mirrored.rms == pytest.approx(measured.rms, rel=1e-6)
+    assert mirrored.coefficients[1] == pytest.approx(-measured.coefficients[1], rel=1e-6)
+    assert mirrored.coefficients[2] == pytest.approx(measured.coefficients[2], rel=1e-6, abs=1e-9)
+    _, doubled = pnoise.measure_isf(opposite, perturbed, schedule, [("tank", None)], {"tank": TANK_C, "opposite": 2 * TANK_C},
+                                    2.5e-9, 0.2e-9, {"opposite": "tank"})
+    assert abs(doubled[1].coefficients[1]) == pytest.approx(2 * abs(measured.coefficients[1]), rel=1e-6)
+    with pytest.raises(EstimateError):
+        pnoise.measure_isf(opposite, perturbed, schedule, [("tank", None)], {"tank": TANK_C, "opposite": TANK_C},
+                           2.5e-9, 0.2e-9, {"opposite": "absent"})
+
+
 def test_unsettled_run_fails(tank_runs):
     reference, perturbed, schedule, _ = tank_runs
     early = pnoise.Schedule(schedule.impulses, schedule.width, schedule.spacing, 5e-9, schedule.end)

@@ -106,7 +106,7 @@ def test_startup_waits_for_the_sense(tmp_path):
 
 
 def test_startup_fails_when_still_moving(tmp_path):
-    print("an amplitude still rising over the last 100 ns must fail")
+    print("an amplitude still rising over the settling span must fail")
     time = np.arange(0.0, 260e-9, STEP)
     envelope = 0.5 + time / 520e-9
     waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", quadrature_set(time, envelope=envelope)))
@@ -120,7 +120,7 @@ def test_junction_and_oxide(tmp_path):
     columns = quadrature_set(time)
     omega = 2 * math.pi * FREQUENCY
     for core in ("i", "q"):
-        columns[f"xdut.xcore.vdds_{core}"] = np.full_like(time, 1.78)
+        columns[waveform.RAILS[core]] = np.full_like(time, 1.78)
         columns[f"xdut.xcore.{core}wp"] = 1.70 + 0.15 * np.cos(omega * time)
         columns[f"xdut.xcore.{core}wn"] = 1.70 - 0.15 * np.cos(omega * time)
         columns[f"xdut.xcore.xv{core}.gp"] = -0.4 * np.cos(omega * time)
@@ -172,3 +172,19 @@ def test_bench_entry_fails_without_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert waveform.main(["waveform", "function"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_level_drift_limits_the_well_level(time, tmp_path):
+    print("a well level drifting 4 mV passes, 8 mV fails, carrier ripple is not drift, and a missing node fails")
+    columns = quadrature_set(time)
+    ripple = 0.03 * np.sin(2 * math.pi * FREQUENCY * time)
+    columns["xdut.vwell"] = 1.7 + 4e-3 * time / time[-1] + ripple
+    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
+    assert waveform.level_drift(waves, "xdut.vwell", 0.0, time[-1], 5e-3) == pytest.approx(3e-3, abs=4e-4)
+    assert waveform.level_drift(waves, "xdut.vwell", 20e-9, 40e-9, 5e-3) == pytest.approx(1.5e-3, abs=4e-4)
+    columns["xdut.vwell"] = 1.7 - 8e-3 * time / time[-1]
+    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
+    with pytest.raises(MeasureError):
+        waveform.level_drift(waves, "xdut.vwell", 0.0, time[-1], 5e-3)
+    with pytest.raises(MeasureError):
+        waveform.level_drift(waves, "xdut.vdds", 0.0, time[-1], 5e-3)
