@@ -228,8 +228,8 @@ def pins(copies=("xdut",)):
     """Supply, pins and loads of each copy, from sources that the copies share."""
     lines = ["* supply, pins and loads",
              "* Bench resistors are noiseless, so only the macro's own devices reach the estimate.",
-             "* EN is high from the operating point on, so the bias starts settled; from an enable edge it takes",
-             "* about 300 ns at tt, which the startup and bias_startup benches cover.",
+             "* EN is high from the operating point on, so the bias starts from its DC point; its settling from",
+             "* an enable edge is what the startup and bias_startup benches cover.",
              "VSUP SUP 0 {vdd}", "VEN ENS 0 DC {vdd}", "VB0 B0S 0 0", "VB1 B1S 0 0", "VB2 B2S 0 0",
              "VB3 B3S 0 {vdd}", "VVT VTS 0 0.9"]
     for copy in copies:
