@@ -2,8 +2,8 @@ Barley-Quad well-level loop bench
 
 * Each copy is the bias with its real well load, a qvco_core on its inductors. The loop is broken between
 * VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a current, copies 3 and 6 are closed.
-* Copies 4 to 6 hold the release timer at zero, so the bypass stays closed and the filter capacitor and the
-* wells sit on the loop output.
+* Copies 4 to 6 hold the release timer at zero, so the well stage's gate filter stays bypassed and its
+* follower runs at its raised current.
 * VDDS is driven from a source at 98.7 % of VDD, the switched rail's mean level while the core oscillates
 * (bias_startup). With the header on instead, .op would put the core at its metastable DC point, where it draws
 * a different current and its rail drop moves with VWELL. That path (VWELL, core current, header drop, replica)

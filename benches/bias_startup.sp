@@ -61,13 +61,14 @@ meas tran i_off_a avg i(vma) from=2n to=4.5n
 let i_off_ua = i_off_a*1e6
 
 * start points, release times and final values
+* The last release edge counts, because during the supply ramp the logic passes VDD/2 before it has decided.
 meas tran vdd_end find v(vddb) at=299n
 let en_half = vdd_end/2
 let rail_90 = 0.9*vdd_end
 meas tran t_en when v(ena)=$&en_half rise=1
 meas tran t_rail when v(vddb)=$&rail_90 rise=1
 meas tran t_rel_a when v(xa.bypg)=$&en_half rise=1
-meas tran t_rel_b when v(xb.bypg)=$&en_half rise=1
+meas tran t_rel_b when v(xb.bypg)=$&en_half rise=last
 meas tran fa_end avg v(fas) from=280n to=299n
 meas tran la_end avg v(las) from=280n to=299n
 meas tran fb_end avg v(fbs) from=280n to=299n

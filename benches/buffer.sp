@@ -24,10 +24,12 @@ Vprobe_fin probe_fin 0 {fin}
 Vprobe_vdc probe_vdc 0 {vdc}
 Vprobe_ten probe_ten 0 {ten}
 
+.options klu
+
 .control
 set noaskquit
 save v(a) v(src) v(y) v(vdd) i(vdd) v(probe_fin) v(probe_vdc) v(probe_ten)
-tran 0.5p 24n 0 0.5p
+tran 1p 24n 0 1p
 
 * resample on a uniform grid
 linearize v(a) v(src) v(y) v(vdd) i(vdd) v(probe_fin) v(probe_vdc) v(probe_ten)

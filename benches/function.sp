@@ -18,16 +18,23 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .control
 * run from enable into a 30 ns steady window
-* The window opens 108 ns after EN, after the slowest start (100 ns at ss_cold) and the well level's settling.
-tran 5p 140n
+* The window opens 108 ns after EN, after the start and the well level's settling. At 1.62 V the cores start
+* last (up to 90 ns) and the wells then take 60 ns to absorb their rectified current, so the window opens later.
+let supply = @vsup[dc]
+let t_open = 110e-9
+if supply < 1.7
+  let t_open = 160e-9
+end
+let t_close = t_open + 30e-9
+tran 8p $&t_close
 
 * supply power and well level over the steady window
-meas tran isup avg i(vsup) from=110n to=140n
-meas tran vsup avg v(sup) from=110n to=140n
-meas tran vwell avg v(xdut.vwell) from=110n to=140n
-meas tran vdds avg v(xdut.vdds_i) from=110n to=140n
-meas tran icore_i avg @m.xdut.xcore.xhi.msky130_fd_pr__pfet_01v8[id] from=110n to=140n
-meas tran icore_q avg @m.xdut.xcore.xhq.msky130_fd_pr__pfet_01v8[id] from=110n to=140n
+meas tran isup avg i(vsup) from=$&t_open to=$&t_close
+meas tran vsup avg v(sup) from=$&t_open to=$&t_close
+meas tran vwell avg v(xdut.vwell) from=$&t_open to=$&t_close
+meas tran vdds avg v(xdut.vdds_i) from=$&t_open to=$&t_close
+meas tran icore_i avg @m.xdut.xcore.xhi.msky130_fd_pr__pfet_01v8[id] from=$&t_open to=$&t_close
+meas tran icore_q avg @m.xdut.xcore.xhq.msky130_fd_pr__pfet_01v8[id] from=$&t_open to=$&t_close
 let p_mw = -isup*vsup*1e3
 let fwd_v = vdds - vwell
 let i_core_i_ma = abs(icore_i)*1e3
@@ -41,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vtune) v(ip_o) v(in_o) v(qp_o) v(qn_o) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vwell) v(xdut.vdds_i) v(xdut.xcore.vdds_q) v(xdut.xcore.iwp) v(xdut.xcore.iwn) v(xdut.xcore.qwp) v(xdut.xcore.qwn) v(xdut.xcore.xvi.gp) v(xdut.xcore.xvi.gn) v(xdut.xcore.xvq.gp) v(xdut.xcore.xvq.gn)
 echo "t_enable t_steady" > timing.txt
-echo "2.05e-9 110e-9" >> timing.txt
+echo "2.05e-9 $&t_open" >> timing.txt
 .endc
 
 .end

@@ -86,7 +86,7 @@ The first detector coupled its reference gate from both tank nodes, which load e
 Well level slow and filter release shifted
 ------------------------------------------
 
-The bias now refers its replica and clamp to core I's switched rail, and an output filter of 3.8 MOhm and 0.5 pF (with the wells' own 3.6 pF) brings the filtered well level to 13.8 nV per root Hz at 1 MHz at tt (bias_loop), against 1.2 uV at the loop output. Three faults remain. The reference is ready only 40 to 45 ns after EN at ss_cold, and the wells then slew against their 3.6 pF, so the start level comes at 158 ns there and the loop settles in 129 ns at tt (bias_startup). The wells draw DC current (rectified at the swing peaks, and junction leakage at 85 C), and through the filter resistor that shifts the well level by 18 to 35 mV at the release and keeps it moving after. The bias draws 0.338 mW at ff_hot. A filter resistor small enough for 2 mV at the release needs about 160 pF for the same corner, so the loop's own noise must fall instead. This is open.
+The bias now refers its replica and clamp to core I's switched rail, and an output filter of 3.8 MOhm and 0.5 pF (with the wells' own 3.6 pF) brings the filtered well level to 13.8 nV per root Hz at 1 MHz at tt (bias_loop), against 1.2 uV at the loop output. Three faults remain. The reference is ready only 40 to 45 ns after EN at ss_cold, and the wells then slew against their 3.6 pF, so the start level comes at 158 ns there and the loop settles in 129 ns at tt (bias_startup). The wells draw DC current (rectified at the swing peaks, and junction leakage at 85 C), and through the filter resistor that shifts the well level by 18 to 35 mV at the release and keeps it moving after. The bias draws 0.338 mW at ff_hot. A filter resistor small enough for 2 mV at the release needs about 160 pF for the same corner. The next note gives the fix.
 
 Loop bench with the header on
 -----------------------------
@@ -102,3 +102,43 @@ Sign-off run time
 -----------------
 
 The first whole sign-off run used 315 CPU-minutes. The trrandom start noise forced a time point every 10 ps, and every whole-circuit deck ran at a 2.5 ps step limit. The start noise now steps every 50 ps at 0.67 uA rms, the same density, the function bench runs at a 5 ps limit with KLU, and the start-up and re-enable benches at 10 ps. A 160 ns function run at tt fell from about 330 s to 154 s of CPU with the frequency 0.03 % and the I/Q lag 0.02 degrees apart (scratch runs of the first landing's circuit); KLU took a further 15 % off a 60 ns run with the same time points. The phase-noise bench now injects impulses on one side of each symmetric pair and mirrors the other, which halves its long paired run.
+
+Well current through the filter
+-------------------------------
+
+Scratch runs of bias_startup showed that the 18 to 35 mV at the release were not leakage. The wells behind their 20 kOhm feeds (about 1 pF each, mostly the coupling MIM) had not settled when the bypass opened, and the 20 um bypass switch kicked the 0.5 pF filter node. After the release the wells carry 10 to 20 nA of DC current, of either sign (rectified at the tank peaks at tt, pushed in at 85 C), and through 3.8 MOhm that alone moves the level by tens of mV. The filter now sits on a gate. The loop drives a small output of its own (one unit of resistor and pull-down, the replica's well only), and a copy of its pull-down current drives a separate well stage of eight units, whose gate is filtered by 7.6 MOhm into 3 pF of MOS capacitance. The wells' DC current then flows only through the well stage's 2 kOhm. A native follower drives the gate while bypassed, so the 3 pF charges in a few ns, and its raised sink goes off one gate delay after the bypass opens. The well feeds fell from 20 to 5 kOhm, so the wells follow VWELL within about 5 ns. The filtered level carries 13.5 nV per root Hz at 1 MHz at tt, the loop's unity-gain frequency is 21 MHz with 89 degrees of margin, and the release moves the wells by 0.3 to 1.7 mV (bias_loop and bias_startup at tt, ss_cold and ff_hot).
+
+Charge left in the filter resistor
+----------------------------------
+
+With the gate filter in place the filtered gate still drifted by 12 mV over 600 ns after the release at tt. The res_high_po model puts half of each segment's capacitance to its body at each end, and while the bypass was closed the internal nodes of the 7.6 MOhm chain (about 320 fF, 0.25 us) lagged the rising gate. After the release that charge drained into the 3 pF. A body on the filtered node removed the drift but coupled the unfiltered end into the gate and doubled the noise. The bypass now also holds every second tap of the chain, so each quarter settles in about 15 ns, and the gate holds within 0.1 mV after the release (scratch runs of bias_startup at tt, 700 ns).
+
+Follower on with EN low
+-----------------------
+
+The native follower conducts at zero gate voltage, so with EN low it drew 21 to 31 uA from VDD through its sink, and with the sink cut it lifted the well stage's gate until the well stage drew 44 uA through the hold switch. Its drain, its sink and its gate node are now cut or held low with EN low, and bias_startup reads 0.1 nA to 0.45 uA with EN low.
+
+Reference start in the whole circuit
+------------------------------------
+
+In the whole circuit the reference took 50 ns at tt and about 90 ns at ss_cold to run, against 10 to 40 ns in bias_startup, and at ss_cold core I started only at 100 ns. EN carries the buffers and ctrl there, so its edge is slower and the MIM kick of the start-up node is smaller, and the start-up device that follows that node faded as ng rose. A second start-up device now pulls the reference's PMOS gate down directly while the start-up node is high, and a stronger pull-up holds that node high until the reference carries about a third of its current. The reference runs within 10 ns at tt and ss_cold, and startup at ss_cold gives t90 of 78 to 89 ns over two samples.
+
+Start level at ss_cold
+----------------------
+
+At ss_cold the loop rests on its clamp, and the copy of its current into the well stage reads 6 % low there, because the copy's drain sits 0.5 V below the loop output's and its limiter sees a smaller drain voltage. The wells settle 20 mV short of the loop's own level (0.33 against 0.35 V), so the bench's start level, taken against the loop's level, is never reached before the release. A low-threshold mirror lifted the copy's drain but turned the error to 13 % high at tt, through the PMOS mirror's own drain mismatch, and was undone. This is open.
+
+Loop settling at tt
+-------------------
+
+At tt the loop output settles in 79 ns, against 60 ns. The clamp generator's diode carries only the difference of two mirrors (18 and 15 uA), so it rises only once the reference has settled from the start-up kick, about 30 ns after EN. Until then the loop output cannot leave VDDS and the comparison node winds up to the rail, and it comes back at about 10 mV per ns. A MIM kick on the clamp diode and a larger kick on the CTAT node did not help and were undone. This is open.
+
+Cores start late at ss_cold
+---------------------------
+
+At ss_cold the cores reach full swing 70 to 90 ns after EN, and the rectified well current at 0.35 V of forward bias pushes the wells up by 0.13 V as they start. The well stage brings them back with a time constant of about 20 ns, so over the function bench's window at 110 to 140 ns the well level still moved 23.5 mV. The function bench now opens its window at 160 ns at 1.62 V and at 110 ns otherwise.
+
+Phase-noise pilot stopped on cycle jitter
+-----------------------------------------
+
+With the well level settled, the phase-noise pilot runs at tt and tt, 85 C still stopped on their settle check: one cycle's period, at the 6 ps step and with the start noise running, spreads by 0.06 to 0.09 ps, and the tolerance is 2e-4 of 407 ps (0.081 ps), although the mean period moved by only 0.01 ps in 10 ns after 110 ns (pnoise at tt). The check now takes the period as a trailing mean of eight cycles, and a test keeps it failing on a drift of the mean. On the tt pilot it then reads the circuit settled at 93 ns. The bench has not been rerun with it.

@@ -75,7 +75,7 @@ Revision 2 of the plan followed the first whole-circuit landing, and one indepen
    * - R10
      - A filter slow enough to cut 1.6 uV to 15 nV at 1 MHz, released while the loop still moves, traps up to 0.1 V of well level that drains for about 80 us. Bypassed, its capacitor puts a pole inside the loop.
      - blocks rows
-     - The loop must settle within 60 ns, the filter capacitor sits on the loop output while bypassed, and the bypass opens on a timer after the loop has settled. Still open: the wells draw DC current through the filter resistor, so the release shifts the well level by 18 to 35 mV.
+     - The bypass opens on a timer after the loop has settled. The filter sits on the gate of a separate well stage that copies the loop's current, so neither its capacitor nor the wells load the loop, and the wells' DC current never flows through the filter resistor (change C4). The release moves the wells 0.2 to 2.3 mV (bias_startup); the loop settles in 78 ns at tt, against 60 ns, which signoff/pending lists.
      - bias_loop prints the margin in both filter states; bias_startup prints release_error_mv at every corner; function fails if VWELL moves more than 5 mV in its window.
    * - R11
      - One RC section passes at most 1/(w R C_well) of its drive, so a larger series resistor for more lag cuts the coupling by about 30 %.
@@ -95,7 +95,7 @@ Revision 2 of the plan followed the first whole-circuit landing, and one indepen
    * - R14
      - Each 20 kOhm well feed makes 18 to 20 nV per root Hz, so a 15 nV limit at the wells fails with a noiseless loop.
      - risks a row
-     - The 15 nV limit sits on the filtered VWELL, and the four feeds are budgeted apart and counted by the estimator.
+     - The 15 nV limit sits on the filtered VWELL, and the four feeds are budgeted apart and counted by the estimator. The feeds are now 5 kOhm (about 9 nV each), so the wells follow VWELL within about 5 ns.
      - bias_loop prints vwell_noise_nv of the filtered node; pnoise prints the well-network share.
    * - S3
      - Core Q released a few ns after core I grows from noise at ss_cold, and with a lock time constant of about 30 ns or more a start near the wrong mode takes past 100 ns.
@@ -130,5 +130,10 @@ These changes were made during design, after the round above. They have not had 
    * - C3
      - A loop-gain bench needs a break inside the bias, and a test source in the product netlist is not acceptable.
      - blocks a row
-     - The bias senses the well level on a pin of its own (VSENSE), which the top level ties to VWELL; the bench breaks the loop between the two pins.
+     - The bias senses its loop output on a pin of its own (VSENSE), which the top level ties to VLOOP; the bench breaks the loop between the two pins.
      - bias_loop.
+   * - C4
+     - A well-level filter in series with the wells carries their DC current (10 to 20 nA, either sign), so its resistor sets the level and the release shifts it by tens of mV; bypassed, its capacitor slows the loop.
+     - blocks rows
+     - The loop drives only its own small output and the replica's well. A copy of its pull-down current drives an eight-unit well stage through a gate filter (7.6 MOhm, 3 pF MOS capacitance) that a native follower precharges while bypassed, and the bypass also holds the filter resistor's taps.
+     - bias_loop (margin, noise of the filtered node, power); bias_startup (release_error_mv at every corner and after a supply ramp); function fails if VWELL moves more than 5 mV in its window.

@@ -29,7 +29,7 @@ IKQ xdut.qn xdut.qp PULSE(0 2m 0.3n 20p 20p 80p 1)
 .save v(vtune) v(xdut.ip) v(xdut.in)
 .options klu
 .control
-tran 5p {stop}
+tran {step} {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vtune) v(xdut.ip) v(xdut.in)
@@ -60,12 +60,12 @@ def bit_sources(code_points):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, bits, vtune_points, stop):
+def deck(title, header, netlist, bits, vtune_points, stop, step=5e-12):
     """The whole circuit enabled from the start, with PWL band pins and VTUNE."""
     with open(netlist) as handle:
         cells = handle.read()
     return "\n".join([title, header, cells, spice.top_level(),
-                      STIMULUS.format(bits=bits, vtune=pwl(vtune_points), stop=f"{stop:.4g}")])
+                      STIMULUS.format(bits=bits, vtune=pwl(vtune_points), stop=f"{stop:.4g}", step=f"{step:.4g}")])
 
 
 def cycle_frequencies(folder, plus="xdut.ip", minus="xdut.in", vtune="vtune"):

@@ -11,6 +11,7 @@ from model import coupling, spice, waveform
 POINTS = ((0, 0.3), (15, 1.5))
 
 RECORD_STOP = 36e-9
+RECORD_STEP = 4e-12
 SETTLED = 24e-9
 REPLAY_CYCLES = 8
 REPLAY_STEP = 1e-12
@@ -18,6 +19,7 @@ REPLAY_STEP = 1e-12
 SENSE_STOP = 150e-9
 SENSE_START = 2e-9
 SENSE_WINDOW = 5e-9
+SENSE_STEP = 4e-12
 
 # DC forward bias of the wells (VDDS less VWELL) by process
 # The wells come from a DC source at the level that the bias holds at each corner, with the 85 C
@@ -49,8 +51,9 @@ XLQ QP QN ind_q10
 IKI IN IP PULSE(0 2m {kick_i} 20p 20p 80p 1)
 IKQ QN QP PULSE(0 2m {kick_q} 20p 20p 80p 1)
 .save {vectors}
+.options klu
 .control
-tran 2p {stop} 0 2p
+tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt {vectors}
@@ -63,6 +66,8 @@ REPLAY_DECK = """Barley-Quad pair replay, core {core}
 {header}
 {cells}
 {sources}
+.save {vectors}
+.options klu
 .control
 tran {step} {stop} 0 {step}
 set wr_singlescale
@@ -88,12 +93,12 @@ def forward_bias(process, temperature):
     return min(level, FORWARD_HOT) if temperature >= 85 else level
 
 
-def core_deck(header, cells, code, vtune, drop, stop, leading, nodes):
+def core_deck(header, cells, code, vtune, drop, stop, step, leading, nodes):
     """qvco_core on its inductors, the leading core kicked 100 ps (about a quarter period) first."""
     bits = "\n".join(f"VD{bit} DS{bit} 0 {{vdd*{(code >> bit) & 1}}}\nRD{bit} DS{bit} D{bit} 1k" for bit in range(4))
     kicks = ("0.2n", "0.3n") if leading == "I" else ("0.3n", "0.2n")
     return CORE_DECK.format(header=header, cells=cells, code=code, vtune=vtune, bits=bits, drop=f"{drop:.4f}",
-                            stop=f"{stop:.4g}", leading=leading, kick_i=kicks[0], kick_q=kicks[1],
+                            stop=f"{stop:.4g}", step=f"{step:.4g}", leading=leading, kick_i=kicks[0], kick_q=kicks[1],
                             vectors=" ".join(f"v({node})" for node in nodes))
 
 
@@ -184,7 +189,7 @@ def replay_core(block, header, cells, waves, core):
 def measure_point(folder, header, cells, code, vtune, drop):
     """Record one band point with I kicked first and replay each core's pair."""
     block = os.path.join(folder, f"record_{code}_{vtune}")
-    spice.run(block, "record", core_deck(header, cells, code, vtune, drop, RECORD_STOP, "I", RECORD_NODES))
+    spice.run(block, "record", core_deck(header, cells, code, vtune, drop, RECORD_STOP, RECORD_STEP, "I", RECORD_NODES))
     waves = waveform.read_wrdata(os.path.join(block, "record.txt"))
     time = waves["time"]
 
@@ -225,7 +230,7 @@ def sense_bench(folder, header, cells, drop):
     except KeyError as error:
         raise waveform.MeasureError(f"{error.args[0]} unset: the row must give code and vtune") from None
     block = os.path.join(folder, f"sense_{code}_{vtune}")
-    spice.run(block, "sense", core_deck(header, cells, code, vtune, drop, SENSE_STOP, "Q", SENSE_NODES))
+    spice.run(block, "sense", core_deck(header, cells, code, vtune, drop, SENSE_STOP, SENSE_STEP, "Q", SENSE_NODES))
     waves = waveform.read_wrdata(os.path.join(block, "record.txt"))
     starts = np.arange(SENSE_START, SENSE_STOP - SENSE_WINDOW / 2, SENSE_WINDOW)
     track = [tank_lag(waves, start, start + SENSE_WINDOW)[0] for start in starts]

@@ -63,8 +63,9 @@ VQP QP 0 SIN({{cm}} {{amp}} {frequency} 0 0 -90)
 VQN QN 0 SIN({{cm}} {{amp}} {frequency} 0 0 90)
 XC VDD 0 ENB ENB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
 .save v(ip) v(in) v(qp) v(qn) i(vip) i(vqp)
+.options klu
 .control
-tran 2p {stop} 0 2p
+tran 4p {stop} 0 4p
 set wr_singlescale
 set wr_vecnames
 let iip = -i(vip)
@@ -83,6 +84,7 @@ VA A 0 SIN({common} {{vdd/4}} {frequency} 0 0 0)
 XO VDD 0 VDD A Y lo_buffer
 CY Y 0 100f
 .save v(a) i(va)
+.options klu
 .control
 tran 2p 20n 0 2p
 set wr_singlescale
@@ -126,6 +128,7 @@ XLQ QP QN ind_q10
 IKI IN IP PULSE(0 2m 0.2n 20p 20p 80p 1)
 IKQ QN QP PULSE(0 2m 0.3n 20p 20p 80p 1)
 .save v(ip) v(in)
+.options klu
 .control
 tran 5p 40n
 set wr_singlescale

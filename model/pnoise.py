@@ -220,13 +220,13 @@ def check_settled(time, signals, start, stop, amplitude_spread=0.02, period_spre
     return period, found
 
 
-def settle_time(time, oscillating, slow, stop, window=20e-9, swing_tolerance=0.005, period_tolerance=2e-4, level_tolerance=5e-3):
+def settle_time(time, oscillating, slow, stop, window=20e-9, swing_tolerance=0.005, period_tolerance=2e-4, level_tolerance=5e-3, period_cycles=8):
     """Earliest time from which the oscillation and the slow nodes hold their final state until stop.
 
     The cycles are cut at the rising crossings of the first signal of oscillating. Each signal of oscillating is
     followed by its per-cycle swing and period (relative tolerances), each node of slow by its per-cycle mean
-    (volts). The final state is the mean over the last window before stop; if that window is not steady
-    itself, EstimateError names the worst signal.
+    (volts). The period is a trailing mean over period_cycles cycles. The final state is the mean over the last
+    window before stop; if that window is not steady itself, EstimateError names the worst signal.
     """
     first = next(iter(oscillating.values()))
     inside = (time >= time[0]) & (time <= stop)
@@ -238,7 +238,13 @@ def settle_time(time, oscillating, slow, stop, window=20e-9, swing_tolerance=0.0
     quantities = {}
     for name, value in oscillating.items():
         quantities[f"{name} swing"] = (np.array([np.ptp(value[(time >= a) & (time < b)]) for a, b in pairs]), swing_tolerance, True)
-    quantities["period"] = (np.diff(edges), period_tolerance, True)
+    # average the period over a few cycles, because one cycle's period carries the start noise and the
+    # time-step error (about 0.08 ps, the whole tolerance) while a drift of the mean does not average out
+    periods = np.diff(edges)
+    sums = np.concatenate(([0.0], np.cumsum(periods)))
+    counts = np.minimum(np.arange(1, periods.size + 1), period_cycles)
+    index = np.arange(1, periods.size + 1)
+    quantities["period"] = ((sums[index] - sums[index - counts]) / counts, period_tolerance, True)
     for name, value in slow.items():
         quantities[name] = (np.array([value[(time >= a) & (time < b)].mean() for a, b in pairs]), level_tolerance, False)
     ends = np.array([b for _, b in pairs])

@@ -18,6 +18,10 @@ SEGMENTS = ((CODE_A, VTUNE_LOW, 0e-9, 30e-9), (CODE_A, VTUNE_HIGH, 30e-9, 50e-9)
             (CODE_B, VTUNE_HIGH, 50e-9, 70e-9), (CODE_B, VTUNE_LOW, 70e-9, 90e-9))
 WINDOW = 8e-9
 
+# Largest time step of the trim runs. Trapezoidal integration reads an LC tank about (w h)^2 / 12
+# low, so 6 ps lowers the frequency by about 0.02 % against 5 ps.
+STEP = 6e-12
+
 # sweep: VTUNE held low, ramped, held high
 SWEEP = ((0.0, VTUNE_LOW), (30e-9, VTUNE_LOW), (110e-9, VTUNE_HIGH), (120e-9, VTUNE_HIGH))
 
@@ -47,7 +51,7 @@ def main():
             vtune_points += [(start + (100e-12 if start else 0.0), vtune), (stop, vtune)]
         run_folder = os.path.join(folder, "trim_27")
         spice.run(run_folder, "trim", circuit.deck("Barley-Quad trim at 27 C", spice.header_at(header_path, 27),
-                                           netlist, circuit.bit_sources(code_points), vtune_points, SEGMENTS[-1][3]))
+                                           netlist, circuit.bit_sources(code_points), vtune_points, SEGMENTS[-1][3], STEP))
         middles, frequencies, _ = circuit.cycle_frequencies(run_folder)
         measured = [circuit.window_frequency(middles, frequencies, stop - WINDOW, stop) for _, _, _, stop in SEGMENTS]
         print(f"code {CODE_A}: {measured[0] / 1e9:.4f} and {measured[1] / 1e9:.4f} GHz; "
@@ -65,7 +69,7 @@ def main():
             run_folder = os.path.join(folder, f"sweep_{temperature}")
             spice.run(run_folder, "sweep", circuit.deck(f"Barley-Quad VTUNE sweep at {temperature} C",
                                                 spice.header_at(header_path, temperature), netlist,
-                                                circuit.bit_sources([(0.0, code)]), SWEEP, SWEEP[-1][0]))
+                                                circuit.bit_sources([(0.0, code)]), SWEEP, SWEEP[-1][0], STEP))
             middles, frequencies, vtune = circuit.cycle_frequencies(run_folder)
             settled = middles >= 20e-9
             f_max = float(frequencies[settled].max())

@@ -7,7 +7,7 @@ XIENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XIENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * constant-gm reference
-* 16 um of poly gives about 4.8 uA at tt. The 2 um devices keep ng light, so the reference settles in about 40 ns at ss_cold.
+* 16 um of poly gives about 4.8 uA at tt. The 2 um devices keep ng light, so the reference runs within 10 ns of EN.
 XMN1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2a pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2b pg ng ns VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,12 +32,14 @@ XCKV EN vd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMDN2 vd enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* su stays high until the reference runs; the MIM from EN lifts it at once on an EN edge or a supply ramp
-XMS2 su enb VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3 su ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* su stays high until the reference carries about a third of its current; the MIM from EN lifts it at once on an EN edge
+XMS2 su enb VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3 su ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMSR su enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCSU EN su sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XMK1 alone follows su and fades as ng rises; pulling pg down as well turns the PMOS mirrors on hard until su falls.
+XMK2 pg su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * not-ready flag
 * nrdy is su delayed by about 10 ns
@@ -50,7 +52,7 @@ XID2N nrdy sudb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 
 * switched rail detect
 * sw stays high while VDDS is more than about one threshold below VDD
-* Hold the outputs at VDD until the switched rail is up. Releasing them earlier lets the rail edge kick VWELL above VDD through the filter capacitor.
+* Hold the outputs at VDD until the switched rail is up, so the wells never sit far below a rail that is still rising.
 XSDP sw VDDS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSDN sw EN VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIP swb sw VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -108,40 +110,94 @@ XMGB cl ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.92 nf=1 ad=1.717 as=1.717 pd=
 XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLR cl enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output
-* 2.8 kOhm to VDDS through its switch, so the clamp is R times the limiter current and refers to the switched rail.
+* loop output
+* An eighth of the well stage, so the loop sees only the replica wells and its output pole sits far above the
+* unity-gain frequency. The clamp is R times the limiter current, referred to the switched rail.
 * The switch's n-well is on VDD. On VDDS its drain would forward-bias into the floating rail while the output is held at VDD.
-* The wells load the output with about 3.6 pF, which puts the output pole near 12 MHz while the bypass is closed.
-XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XRW1 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW2 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW3 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW4 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW5 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW6 ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
-* pull-down and its limiter
-XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=20 ad=2.9 as=3.045 pd=25.8 ps=27.09
-XCL VDDS VLOOP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XRSL ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.74 ps=3.74
+XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XCL VDDS VLOOP sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * hold at VDD while EN is low, the rail is down or the reference is not running
-XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output filter
-* 3.8 MOhm into 0.5 pF and the wells' own 3.6 pF put the corner near 10 kHz, 14 nV at 1 MHz at tt
-XRF1 VLOOP f1 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+* copy of the loop current
+XMSC xp y sc VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* W 16 keeps the mirror in saturation at the clamp current of ss_cold
+XMPD xp xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMPM n1 xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+
+* well-stage gate driver
+* The native follower closes a local loop around XMDW, so gw is low-impedance and charges the filter capacitor
+* in a few ns while the bypass is closed. Its sink is raised about thirtyfold while bypassed by a switch in
+* triode. The follower's current does not set gw, so switching it off moves nothing.
+XMDW n1 gw VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFE fd enb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF fd n1 gw VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XCC n1 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* The native follower conducts at zero gate voltage, so its drain and sink are cut and its nodes held low with EN low.
+XN1R n1 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFB gw ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFK gw tmbd sfk VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSFE sfk EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGWR gw enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* well-stage gate filter
+* The filter sits on a gate, so the wells' own DC current (tens of nA, either sign) never flows through it.
+* 7.6 MOhm into 3 pF puts the corner near 7 kHz.
+XRF1 gw f1 VSS sky130_fd_pr__res_high_po W=0.35 L=960
 XRF2 f1 f2 VSS sky130_fd_pr__res_high_po W=0.35 L=960
 XRF3 f2 f3 VSS sky130_fd_pr__res_high_po W=0.35 L=960
-XRF4 f3 VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=960
-XCF VDDS VWELL sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-* bypass switch and hold
-XMBY VLOOP bypg VWELL VLOOP sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRF4 f3 f4 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF5 f4 f5 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF6 f5 f6 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF7 f6 f7 VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XRF8 f7 gwf VSS sky130_fd_pr__res_high_po W=0.35 L=960
+XCF1 VSS gwf VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCF2 VSS gwf VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCF3 VSS gwf VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* bypass until the release, its charge moves the gate under 1 mV
+* The PMOS carries the gate at ss_cold, where gw sits near 0.95 V and the NMOS is nearly off.
+XMBY gw tmb gwf VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBYP gw bypg gwf VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+
+* The bypass also holds every second tap of the resistor, so its own capacitance has settled at the release
+* and leaves no charge to drain into the gate afterwards.
+XTNf2 gw tmb f2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPf2 gw bypg f2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNf4 gw tmb f4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPf4 gw bypg f4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNf6 gw tmb f6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPf6 gw bypg f6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* well stage
+* eight units of XMDW into an eighth of the loop's resistor, so the wells sit at the loop's own forward bias
+XMW1 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW2 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW3 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW4 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW5 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW6 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW7 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW8 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRW1 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW2 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW3 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW4 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW5 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW6 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW7 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW8 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRWS rw runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=2 ad=1.949 as=3.898 pd=14.8 ps=29.6
 XMWW VWELL run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * release timer
-* About 100 ns from the end of nrdy. Both reset devices discharge the timer at once when EN falls or the reference restarts.
+* About 110 ns from the end of nrdy at tt, after the wells have settled at every corner. Both reset devices discharge the timer at once when EN falls or the reference restarts.
 XTP1 tp1 runb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP2 tp2 nrdy tp1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=240
+XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=320
 XCT tm VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XTN1 tm runb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTN2 tm nrdy VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -149,5 +205,8 @@ XTIP tmb tm VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 XTIN tmb tm VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTOP bypg tmb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTON bypg tmb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The follower's boost goes off only after the bypass has opened, so its step on gw stays out of the filter.
+XTDP tmbd bypg VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTDN tmbd bypg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

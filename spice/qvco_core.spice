@@ -56,11 +56,12 @@ XRKWQ1 LQ1 QWP VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
 XRKWQ2 LQ2 QWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
 
 * well feeds from VWELL
-* 20 kOhm is far above the well's own impedance at 2.44 GHz, so it sets no phase
-XRWI1 VWELL IWP VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
-XRWI2 VWELL IWN VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
-XRWQ1 VWELL QWP VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
-XRWQ2 VWELL QWN VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
+* 5 kOhm is still far above the well's own impedance at 2.44 GHz, so it sets little phase, and it lets the
+* wells follow VWELL within about 5 ns through the 1 pF each one carries at DC
+XRWI1 VWELL IWP VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
+XRWI2 VWELL IWN VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
+XRWQ1 VWELL QWP VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
+XRWQ2 VWELL QWN VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 
 * estimated wiring and n-well junction loads
 * These stand in for the layout until the core is drawn and extracted.

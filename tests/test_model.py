@@ -1,6 +1,7 @@
 """Model and command-bench measure tests"""
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -116,3 +117,15 @@ def test_ngspice_error_fails(tmp_path):
         spice.run(str(tmp_path), "bad", deck)
     good = "good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     assert "v(a) = 1" in spice.run(str(tmp_path), "good", good)
+
+
+def test_whole_circuit_deck_takes_its_step(tmp_path, monkeypatch):
+    print("the whole-circuit deck runs at 5 ps unless a bench gives its own step")
+    monkeypatch.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    bits = circuit.bit_sources([(0.0, 8)])
+    default = circuit.deck("title", "* header", str(netlist), bits, [(0.0, 0.9)], 40e-9)
+    assert "\ntran 5e-12 4e-08\n" in default
+    trim = circuit.deck("title", "* header", str(netlist), bits, [(0.0, 0.9)], 90e-9, trim_bench.STEP)
+    assert "\ntran 6e-12 9e-08\n" in trim

@@ -287,6 +287,19 @@ def test_settle_time_follows_the_slowest_node_in_both_orders():
         pnoise.settle_time(time, {"wave": wave}, {"drifting": drifting}, 200e-9)
 
 
+def test_settle_time_averages_cycle_jitter_but_not_a_drift():
+    rng = np.random.default_rng(7)
+    time = np.linspace(0, 200e-9, 2000001)
+    jitter = 1e-9 + 1.5e-13 * rng.standard_normal(200)
+    edges = np.concatenate(([0.0], np.cumsum(jitter)))
+    phase = np.interp(time, edges, 2 * math.pi * np.arange(edges.size))
+    settled, _ = pnoise.settle_time(time, {"wave": np.sin(phase)}, {}, 195e-9)
+    assert settled < 20e-9
+    chirp = np.sin(2 * math.pi * 1e9 * time * (1 - 1e-2 * time / 200e-9))
+    with pytest.raises(EstimateError, match="period still moves"):
+        pnoise.settle_time(time, {"wave": chirp}, {}, 200e-9)
+
+
 def test_quadrature_lag_in_both_orders():
     time = np.linspace(0, 20e-9, 200001)
     i = np.sin(2 * math.pi * 1e9 * time)

@@ -1,8 +1,8 @@
 # Barley-Quad
 
-Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 20 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, clamps the forward well bias with a temperature-shaped limit, and low-pass filters its output through 3.8 MOhm of res_high_po. A 4-bit binary MIM band bank, pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core.
+Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 5 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, and clamps the forward well bias with a temperature-shaped limit. A copy of the loop's current drives a separate well stage, whose gate is low-pass filtered through 7.6 MOhm of res_high_po into 3 pF, so the wells' own DC current never flows through the filter. A 4-bit binary MIM band bank, pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core.
 
-The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 33 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench but one (ff_hot, code 0, VTUNE 0.3 V, listed in signoff/pending). Core Q's header is released by a peak detector on core I's tank once core I has reached more than half its amplitude, and EN low clears the whole start sequence.
+The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 29 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench but one (ff_hot, code 0, VTUNE 0.3 V, listed in signoff/pending). Core Q's header is released by a peak detector on core I's tank once core I has reached more than half its amplitude, and EN low clears the whole start sequence.
 
 ## Pins
 
@@ -50,30 +50,45 @@ While you work, run one bench at one corner, for example
 
 ## Status
 
-The corners are not closed. Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-23 (`signoff run signoff/barley_quad.toml` in the work tree, 8 cores) unless another run is named. signoff/pending lists each row that is not met, with its reason.
+The corners are closed for the main function, except at one crossing. Every figure below is from the schematic, with estimated wire and n-well loads, from single-bench runs of 2026-12-23 (`signoff sim signoff/barley_quad.toml BENCH --corner C`, the corners and sample counts named) unless another run is named. signoff/pending lists each row that is not met, with its reason.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Q lags I, every corner | 84 to 96 deg | ff_hot 90.05 deg; tt not measured (the well level moves 15.6 mV in the window); ss_cold does not start | function |
-| Power, outputs loaded | at most 20 mW | 17.97 mW at tt (cores 11.10 mW), row not measured for the same reason | function |
-| Source-well forward at 85 C | at most 0.3 V | 0.111 V at tt, 0.116 V at ff_hot | function at 85 C |
-| Start-up at ss_cold | at most 100 ns | no start within 160 ns: the wells reach their start level at 158 ns | startup |
-| Re-enable after a 100 ns EN low | at most 100 ns | 45.8 ns at tt (`signoff sim ... restart --corner tt`); no start at ss_cold | restart |
-| Q-leading start returns | 84 to 96 deg | 90.0 deg at 11 of 12 points; -90.16 deg at ff_hot, code 0, VTUNE 0.3 V | wrong_sense |
-| Net coupling phase | 20 to 160 deg | 57.7 to 115.7 deg over the corners, 33.4 deg at ff, -40 C, 1.98 V, 108.5 to 145.3 deg at ss, 85 C, 1.62 V | coupling |
-| Well swing at ff_hot | at most 0.22 V | 0.215 V | coupling |
-| Trim margin | at least 0 MHz | 48.1 to 97.8 MHz over the corners and supplies | trim |
-| Model frequency error | at most 1 % | 1.68 to 3.50 % (not met) | model |
-| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -105.95 dBc/Hz at ss, 85 C, VWELL 13 % of it; the other runs give no value | pnoise |
-| Well loop phase margin | at least 45 deg | 80.3 deg at tt (the worse of the two filter states) | bias_loop |
-| Filtered well-level noise at 1 MHz | at most 15 nV per root Hz | 13.8 nV at tt | bias_loop |
-| Bias settling | at most 1000 ns | 73 to 186 ns | bias_startup |
+| Q lags I, every corner | 84 to 96 deg | 90.15 deg at tt, 90.49 deg at ss_cold, 90.05 deg at ff_hot | function |
+| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | -89.91 deg (not met: the whole circuit stays Q-leading) | function |
+| Steady amplitude ripple | at most 2 % | 0.045 to 0.051 % | function |
+| Amplitude imbalance | at most 1 dB | under 0.0001 dB | function |
+| Power, outputs loaded | at most 20 mW | 18.11 mW at tt (cores 11.14 mW) | function |
+| Source-well forward at 85 C | at most 0.3 V | 0.147 V at tt, 0.214 V at ss, 0.281 V at ff (during the lock transient; 0.18 V in steady state) | function at 85 C |
+| Phase error, mean + 3 sigma | within 6 deg | 3.57 deg over 27 of 30 samples (mean 0.26, sigma 1.10 deg); 3 samples not measured, the well level still moves in the window | function, 30 samples at tt |
+| Start-up at ss_cold | at most 100 ns | 76.6 and 88.6 ns (2 samples) | startup |
+| Re-enable after a 100 ns EN low | at most 100 ns | 73.3 ns at ss_cold | restart |
+| Q-leading start returns | 84 to 96 deg | 90.0 deg at 11 of 12 points; -91.1 deg at ff_hot, code 0, VTUNE 0.3 V | wrong_sense |
+| Net coupling phase | 20 to 160 deg | 28.6 deg at ff, -40 C, 1.98 V, the least over tt and ff_hot | coupling |
+| Well swing at ff_hot | at most 0.22 V | 0.2175 V | coupling |
+| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | not measured since the bias change (pilot runs stopped on their settle checks); -105.95 dBc/Hz at ss, 85 C in the last whole run | pnoise |
+| Well loop phase margin | at least 45 deg | 89.5 deg at tt, unity gain at 21 MHz | bias_loop |
+| Filtered well-level noise at 1 MHz | at most 15 nV per root Hz | 13.1 nV at tt | bias_loop |
+| Bias power | 0.3 mW at tt | 0.286 mW at tt | bias_loop |
+| Bias settling | at most 1000 ns | 11.6 to 78.1 ns | bias_startup |
 
-The bias now refers its replica and clamp to core I's switched rail and filters its output, so VWELL is no longer the main noise source, but it is too slow: the wells reach their start level 158 ns after EN at ss_cold, the loop settles in 73 to 186 ns, and the wells' DC current shifts the level through the filter resistor at its release. Until that is mended the function bench's check that VWELL moves at most 5 mV in its steady window fails at tt, and ss_cold does not start.
+The trim margin (48.1 to 97.8 MHz), the model error (1.68 to 3.50 %, not met) and the Kvco sign change come from the last whole run, before this landing's bias and well-feed changes. The well level now settles on a separate, filtered well stage. The loop output itself settles in 53 ns at ss_cold and 12 ns at ff_hot but in 78 ns at tt, against 60 ns, and at ss_cold the wells settle 20 mV short of the loop's level. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
 
 ### Run time
 
-The whole sign-off run of 2026-12-23 took 65 minutes on 8 cores and used 445 CPU-minutes, measured by the shell's time of `signoff run`. The first landing's took 44.8 minutes and 315 CPU-minutes, and the plan allows about 150. The run ended SIGNOFF FAIL because the planted fault's row, function_tt, no longer passes on the clean design; signoff/pending was completed from that run's report afterwards, with the fault and every other failing item, and the run has not been repeated with the completed list. The longest benches are function (37 runs), pnoise (7 runs) and trim (9 runs). The start noise now steps every 50 ps instead of 10 ps, the function bench runs at a 5 ps step limit with KLU, the start-up and re-enable benches at 10 ps, and the phase-noise bench injects impulses on one side of each symmetric pair. These cut a 160 ns function run from about 330 to 154 CPU-seconds, but the new benches (restart, coupling, wrong_sense on its own circuit) cost part of that back, and CPU time per run grows with the load: a 140 ns function run took 2.5 to 5.5 minutes with eight runs sharing the machine, against 2 to 2.5 minutes alone. The budget is not met yet.
+The last whole sign-off run (2026-12-23, before this landing's bias change) took 65 minutes on 8 cores and used 445 CPU-minutes, measured by the shell's time of `signoff run`, against about 150 in the plan. This landing cuts the step counts again. Each bench's CPU time for one run at tt, alone on the machine, before and after (user and system time of `signoff sim ... --corner tt`, divided by its runs):
+
+| Bench | Runs in the whole run | CPU-s a run, before | CPU-s a run, after | Change |
+|---|---|---|---|---|
+| function | 37 | 87 | 68 | 8 ps step limit instead of 5 ps (I/Q lag 0.007 deg, frequency 0.03 % apart) |
+| trim | 9 | 220 | 193 | 6 ps step |
+| model | 3 | 155 | 125 | KLU, 4 ps step in the core runs |
+| coupling | 5 | 23 | 16 | KLU, 4 ps step, fewer stored vectors |
+| wrong_sense | 12 | 29 | 14 | KLU, 4 ps step |
+| buffer | 3 | 7.4 | 4.8 | KLU, 1 ps step |
+| pnoise | 7 | about 570 | about 570 | none; its pair run holds 64 impulses 5 ns apart, and shorter spacing moves the estimate by 5 dB |
+
+The function bench's runs are most of the total, and the phase-noise bench's would add about 66 CPU-minutes once all its pilots settle. The budget is not met; signoff/pending lists it.
 
 ## Layout of the project
 
