@@ -142,3 +142,8 @@ Phase-noise pilot stopped on cycle jitter
 -----------------------------------------
 
 With the well level settled, the phase-noise pilot runs at tt and tt, 85 C still stopped on their settle check: one cycle's period, at the 6 ps step and with the start noise running, spreads by 0.06 to 0.09 ps, and the tolerance is 2e-4 of 407 ps (0.081 ps), although the mean period moved by only 0.01 ps in 10 ns after 110 ns (pnoise at tt). The check now takes the period as a trailing mean of eight cycles, and a test keeps it failing on a drift of the mean. On the tt pilot it then reads the circuit settled at 93 ns. The bench has not been rerun with it.
+
+No start in three mismatch samples at ss_cold
+---------------------------------------------
+
+In the whole sign-off run, samples 7, 8 and 9 of the startup bench at ss_cold never released core Q within 160 ns, while the other seven started in 67 to 89 ns. A rerun of sample 7 shows the clamp diode at 0.72 V instead of 0.82 V, so the loop output rests at 0.06 V of forward bias and core I barely grows. The clamp current is the difference of a 18 uA and a 15 uA mirror, so each mirror's mismatch reaches it about seven times larger. Doubling the lengths of the clamp generator, the CTAT stack and the limiters moved the nominal clamp, and 8 of 10 samples then failed, so that change was undone. This is open.

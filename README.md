@@ -50,29 +50,31 @@ While you work, run one bench at one corner, for example
 
 ## Status
 
-The corners are closed for the main function, except at one crossing. Every figure below is from the schematic, with estimated wire and n-well loads, from single-bench runs of 2026-12-23 (`signoff sim signoff/barley_quad.toml BENCH --corner C`, the corners and sample counts named) unless another run is named. signoff/pending lists each row that is not met, with its reason.
+The main function holds at every corner, but not at the crossing of ff, -40 C and 1.98 V, and three of the ten mismatch samples at ss_cold do not start. Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-23 (`.ci/run` in a clean clone, which runs `signoff run signoff/barley_quad.toml`) unless another run is named. signoff/pending lists each row that is not met, with its reason.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Q lags I, every corner | 84 to 96 deg | 90.15 deg at tt, 90.49 deg at ss_cold, 90.05 deg at ff_hot | function |
+| Q lags I, every corner | 84 to 96 deg | 90.05 to 90.61 deg | function |
 | Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | -89.91 deg (not met: the whole circuit stays Q-leading) | function |
-| Steady amplitude ripple | at most 2 % | 0.045 to 0.051 % | function |
-| Amplitude imbalance | at most 1 dB | under 0.0001 dB | function |
-| Power, outputs loaded | at most 20 mW | 18.11 mW at tt (cores 11.14 mW) | function |
-| Source-well forward at 85 C | at most 0.3 V | 0.147 V at tt, 0.214 V at ss, 0.281 V at ff (during the lock transient; 0.18 V in steady state) | function at 85 C |
+| Steady amplitude ripple | at most 2 % | 0.09 to 0.15 % | function |
+| Amplitude imbalance | at most 1 dB | under 0.0002 dB | function |
+| Power, outputs loaded | at most 20 mW | 18.08 mW at tt | function |
+| Source-well forward at 85 C | at most 0.3 V | 0.147 to 0.277 V, the highest at ff during the lock transient (0.18 V in steady state, `signoff sim ... function --corner ff_hot`) | function at 85 C |
 | Phase error, mean + 3 sigma | within 6 deg | 3.57 deg over 27 of 30 samples (mean 0.26, sigma 1.10 deg); 3 samples not measured, the well level still moves in the window | function, 30 samples at tt |
-| Start-up at ss_cold | at most 100 ns | 76.6 and 88.6 ns (2 samples) | startup |
-| Re-enable after a 100 ns EN low | at most 100 ns | 73.3 ns at ss_cold | restart |
+| Start-up at ss_cold | at most 100 ns | 67.2 to 88.6 ns in 7 of 10 samples; 3 samples do not start within 160 ns (not met) | startup |
+| Re-enable after a 100 ns EN low | at most 100 ns | 72.7 ns at ss_cold | restart |
 | Q-leading start returns | 84 to 96 deg | 90.0 deg at 11 of 12 points; -91.1 deg at ff_hot, code 0, VTUNE 0.3 V | wrong_sense |
-| Net coupling phase | 20 to 160 deg | 28.6 deg at ff, -40 C, 1.98 V, the least over tt and ff_hot | coupling |
+| Net coupling phase | 20 to 160 deg | 48.0 to 112.5 deg over the corners, 28.6 deg at ff, -40 C, 1.98 V, 103.8 to 144.3 deg at ss, 85 C, 1.62 V | coupling |
 | Well swing at ff_hot | at most 0.22 V | 0.2175 V | coupling |
-| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | not measured since the bias change (pilot runs stopped on their settle checks); -105.95 dBc/Hz at ss, 85 C in the last whole run | pnoise |
+| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -112.3 dBc/Hz at ss_cold (VWELL 81 %) to -119.9 dBc/Hz; -118.0 dBc/Hz at tt (stretch limit -112); no value at ss, 85 C, where the cores have not locked by the end of the pilot | pnoise |
 | Well loop phase margin | at least 45 deg | 89.5 deg at tt, unity gain at 21 MHz | bias_loop |
 | Filtered well-level noise at 1 MHz | at most 15 nV per root Hz | 13.1 nV at tt | bias_loop |
 | Bias power | 0.3 mW at tt | 0.286 mW at tt | bias_loop |
+| Trim margin | at least 0 MHz | 54.2 to 107.0 MHz over the corners and supplies | trim |
+| Model frequency error | at most 1 % | 1.39 to 2.76 % (not met) | model |
 | Bias settling | at most 1000 ns | 11.6 to 78.1 ns | bias_startup |
 
-The trim margin (48.1 to 97.8 MHz), the model error (1.68 to 3.50 %, not met) and the Kvco sign change come from the last whole run, before this landing's bias and well-feed changes. The well level now settles on a separate, filtered well stage. The loop output itself settles in 53 ns at ss_cold and 12 ns at ff_hot but in 78 ns at tt, against 60 ns, and at ss_cold the wells settle 20 mV short of the loop's level. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
+The trimmed code's Kvco still changes sign once at every corner and supply. The well level now settles on a separate, filtered well stage. The loop output itself settles in 53 ns at ss_cold and 12 ns at ff_hot but in 78 ns at tt, against 60 ns, and at ss_cold the wells settle 20 mV short of the loop's level. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
 
 ### Run time
 
@@ -88,7 +90,7 @@ The last whole sign-off run (2026-12-23, before this landing's bias change) took
 | buffer | 3 | 7.4 | 4.8 | KLU, 1 ps step |
 | pnoise | 7 | about 570 | about 570 | none; its pair run holds 64 impulses 5 ns apart, and shorter spacing moves the estimate by 5 dB |
 
-The function bench's runs are most of the total, and the phase-noise bench's would add about 66 CPU-minutes once all its pilots settle. The budget is not met; signoff/pending lists it.
+The whole sign-off run of this landing (`.ci/run` in a clean clone, 2026-12-23) took 24.2 minutes on 8 cores and 173 CPU-minutes (user and system time of the whole command), against about 150 in the plan. One phase-noise run and three start-up samples stopped early, so a run with every pilot settled will cost a little more. signoff/pending lists the budget.
 
 ## Layout of the project
 
