@@ -90,7 +90,7 @@ The last whole sign-off run (2026-12-23, before this landing's bias change) took
 | buffer | 3 | 7.4 | 4.8 | KLU, 1 ps step |
 | pnoise | 7 | about 570 | about 570 | none; its pair run holds 64 impulses 5 ns apart, and shorter spacing moves the estimate by 5 dB |
 
-The whole sign-off run of this landing (`.ci/run` in a clean clone, 2026-12-23) took 24.2 minutes on 8 cores and 173 CPU-minutes (user and system time of the whole command), against about 150 in the plan. One phase-noise run and three start-up samples stopped early, so a run with every pilot settled will cost a little more. signoff/pending lists the budget.
+The whole sign-off run of this landing (`.ci/run` in a clean clone, 2026-12-23) took 24.2 and 25.7 minutes on 8 cores and 173 and 184 CPU-minutes in two runs of the same circuit (user and system time of the whole command), against about 150 in the plan. The spread comes from the load on the machine. One phase-noise run and three start-up samples stopped early, so a run with every pilot settled will cost a little more. signoff/pending lists the budget.
 
 ## Layout of the project
 
