@@ -106,7 +106,7 @@ The first whole sign-off run used 315 CPU-minutes. The trrandom start noise forc
 Well current through the filter
 -------------------------------
 
-Scratch runs of bias_startup showed that the 18 to 35 mV at the release were not leakage. The wells behind their 20 kOhm feeds (about 1 pF each, mostly the coupling MIM) had not settled when the bypass opened, and the 20 um bypass switch kicked the 0.5 pF filter node. After the release the wells carry 10 to 20 nA of DC current, of either sign (rectified at the tank peaks at tt, pushed in at 85 C), and through 3.8 MOhm that alone moves the level by tens of mV. The filter now sits on a gate. The loop drives a small output of its own (one unit of resistor and pull-down, the replica's well only), and a copy of its pull-down current drives a separate well stage of eight units, whose gate is filtered by 7.6 MOhm into 3 pF of MOS capacitance. The wells' DC current then flows only through the well stage's 2 kOhm. A native follower drives the gate while bypassed, so the 3 pF charges in a few ns, and its raised sink goes off one gate delay after the bypass opens. The well feeds fell from 20 to 5 kOhm, so the wells follow VWELL within about 5 ns. The filtered level carries 13.5 nV per root Hz at 1 MHz at tt, the loop's unity-gain frequency is 21 MHz with 89 degrees of margin, and the release moves the wells by 0.2 to 2.3 mV (bias_loop and bias_startup at tt, ss_cold and ff_hot).
+Scratch runs of bias_startup showed that the 18 to 35 mV at the release were not leakage. The wells behind their 20 kOhm feeds (about 1 pF each, mostly the coupling MIM) had not settled when the bypass opened, and the 20 um bypass switch kicked the 0.5 pF filter node. After the release the wells carry 10 to 20 nA of DC current, of either sign (rectified at the tank peaks at tt, pushed in at 85 C), and through 3.8 MOhm that alone moves the level by tens of mV. The filter now sits on a gate. The loop drives a small output of its own (one unit of resistor and pull-down, the replica's well only), and a copy of its pull-down current drives a separate well stage of eight units, whose gate is filtered by 7.6 MOhm into 3 pF of MOS capacitance. The wells' DC current then flows only through the well stage's 2 kOhm. A native follower drives the gate while bypassed, so the 3 pF charges in a few ns, and its raised sink goes off one gate delay after the bypass opens. The well feeds fell from 20 to 5 kOhm, so the wells follow VWELL within about 5 ns. The filtered level carries 13.1 nV per root Hz at 1 MHz at tt, the loop's unity-gain frequency is 21 MHz with 89 degrees of margin, and the release moves the wells by 0.2 to 2.3 mV (bias_loop and bias_startup at tt, ss_cold and ff_hot).
 
 Charge left in the filter resistor
 ----------------------------------

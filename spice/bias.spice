@@ -42,7 +42,7 @@ XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 XMK2 pg su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * not-ready flag
-* nrdy is su delayed by about 10 ns
+* nrdy is su delayed by about 10 ns. The reference now starts within about 10 ns, so at tt the flag never rises.
 XRD su sud VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCD1 VSS sud VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XID1P sudb sud VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
