@@ -46,7 +46,7 @@ With the bias in place, the startup bench at ss_cold does not oscillate within 2
 Q leading at ff_hot
 -------------------
 
-At ff_hot the function bench locks with Q leading I (-90.0 degrees) although core I is started first, and the wrong_sense bench stays Q-leading at VTUNE 0.3 V (codes 0 and 15) while it recovers at VTUNE 1.5 V. The coupling lag that makes the I-leading mode the only stable one at tt and ss_cold is not enough at the fast corner, where the well capacitance is lower and the frequency higher. This is open.
+At ff_hot the function bench locks with Q leading I (-90.0 degrees) although core I is started first, and the wrong_sense bench stays Q-leading at VTUNE 0.3 V (codes 0 and 15) while it recovers at VTUNE 1.5 V. The coupling lag that makes the I-leading mode the only stable one at tt and ss_cold is not enough at the fast corner, where the well capacitance is lower and the frequency higher. The two-section network below fixed the function bench at ff_hot; the last Q-leading point was closed by the tuning-node capacitor (see "Cores coupled through the tuning node").
 
 Phase noise set by the well level
 ---------------------------------
@@ -71,7 +71,7 @@ The single 1 kOhm and 80 fF section lagged each well 28 to 41 degrees, and the b
 Q-leading start kept at ff_hot, code 0, VTUNE 0.3 V
 --------------------------------------------------
 
-At ff_hot, code 0 and VTUNE 0.3 V (2.85 GHz) a start with Q kicked first stays Q-leading (wrong_sense, -90.16 degrees), although the replay reads 107 degrees of net lag there. The well swing depends on the mode there, 0.16 V with I leading against 0.25 V with Q leading, so the replay, taken in the I-leading mode, does not decide the sense at that point. Networks that return there (single sections of 310 to 820 fF with 760 Ohm) swing the wells 0.35 to 0.48 V, beyond the 0.22 V that the junction allows at 85 C. This is open. The architecture's fallback, an amplitude loop or a regulated core rail that removes the triode lead, has not been tried.
+At ff_hot, code 0 and VTUNE 0.3 V (2.85 GHz) a start with Q kicked first stays Q-leading (wrong_sense, -90.16 degrees), although the replay reads 107 degrees of net lag there. The well swing depends on the mode there, 0.16 V with I leading against 0.25 V with Q leading, so the replay, taken in the I-leading mode, does not decide the sense at that point. Networks that return there (single sections of 310 to 820 fF with 760 Ohm) swing the wells 0.35 to 0.48 V, beyond the 0.22 V that the junction allows at 85 C. The architecture's fallback, an amplitude loop or a regulated core rail that removes the triode lead, was not needed: the point returns to I leading once VTUNE is decoupled (see "Cores coupled through the tuning node").
 
 Start order does not set the sense alone
 ----------------------------------------
@@ -146,4 +146,24 @@ With the well level settled, the phase-noise pilot runs at tt and tt, 85 C still
 No start in three mismatch samples at ss_cold
 ---------------------------------------------
 
-In the whole sign-off run, samples 7, 8 and 9 of the startup bench at ss_cold never released core Q within 160 ns, while the other seven started in 67 to 89 ns. A rerun of sample 7 shows the clamp diode at 0.72 V instead of 0.82 V, so the loop output rests at 0.06 V of forward bias and core I barely grows. The clamp current is the difference of a 18 uA and a 15 uA mirror, so each mirror's mismatch reaches it about seven times larger. Doubling the lengths of the clamp generator, the CTAT stack and the limiters moved the nominal clamp, and 8 of 10 samples then failed, so that change was undone. This is open.
+In the whole sign-off run, samples 7, 8 and 9 of the startup bench at ss_cold never released core Q within 160 ns, while the other seven started in 67 to 89 ns. A rerun of sample 7 shows the clamp diode at 0.72 V instead of 0.82 V, so the loop output rests at 0.06 V of forward bias and core I barely grows. The clamp current is the difference of a 18 uA and a 15 uA mirror, so each mirror's mismatch reaches it about seven times larger. Doubling the lengths of the clamp generator, the CTAT stack and the limiters moved the nominal clamp, and 8 of 10 samples then failed, so that change was undone (attempt 1).
+
+Scratch runs of the bias alone (VDDS on VDD, the loop's comparison node held at the rail so that the output rests on its clamp, 160 ns) then measured where the spread comes from. A 40-seed mismatch run gives a clamp of 0.38 V mean and 0.14 V sigma at ss_cold, -40 C (0.015 to 0.71 V), and 0.10 V sigma at ss, 85 C. Shifting each device's gate by its own threshold sigma from the kit's mismatch coefficients (3.36 mV um for nfet_01v8, 10.9 mV um for pfet_01v8_lvt) reproduces that sigma, 0.140 V, and names the devices: the reference's PMOS mirror XMP1 and XMP2 (0.080 and 0.078 V each), its diode XMN1 (0.050 V), the CTAT mirror XMPC and XMGA (0.047 and 0.037 V) and the limiter diode XMCLD (0.021 V). The low-threshold PMOS has three times the nfet's mismatch coefficient, and these devices are 4 to 7 um2.
+
+Attempt 2 gave the reference, the CTAT mirror and the limiter four times the area at the same ratios (L 2 and L 1). The clamp sigma fell to 0.066 V at ss_cold, and to 0.032 V with the reference and the CTAT mirror at L 4, but the larger reference settles slowly from its start-up kick: its diode overshoots and relaxes over about 100 ns, so the clamp and the loop output reached their level only 60 to 100 ns after EN, against 20 to 30 ns now, and with L 4 only after about 200 ns at tt. Attempt 3 added MIM kicks from EN on the clamp diode and on the CTAT mirror gate, so that the clamp current would be there before the subtracted reference copy: the output overshot to 0.6 V of forward bias within 10 ns and the wells to 0.7 to 0.8 V at tt and ff_hot, and then fell back below the clamp until the reference settled, so nothing settled sooner. Both were undone. Attempt 4 moved the reference's PMOS mirror (and the target and cascode mirrors on its gate) to pfet_01v8, whose coefficient is 5.86 mV um. The pg-to-ng start-up switch then deadlocked the reference at tt and ss_cold, because the regular PMOS conducts too little in the diode stack that the switch forms; a PMOS that injects current into ng while the start-up node is high started it at every corner. The mirror's share fell from 0.080 to 0.047 V, but at ss_cold the regular PMOS needs 1.23 V of gate drive, the CTAT stack's feed went out of saturation, and with the clamp centred at 0.03 V at tt, 85 C the ss_cold clamp fell to 0.001 V. Attempt 5 made the CTAT follower XMX a regular nfet, so that the subtracted share would shrink: centred the same way, the ss_cold clamp fell to 0.07 to 0.09 V and the sigma rose. Both were undone. A fast clamp with a third of today's sigma needs the subtracted current from a source other than the reference's 4 um2 low-threshold mirror, at a current that the bias's 0.3 mW leaves no room for, or a core that starts at ss_cold with less forward bias. This is open.
+
+Core Q seeded on the Q-leading side
+-----------------------------------
+
+At ff, -40 C and 1.98 V the whole circuit locked with Q leading (function, -89.91 degrees) although the net coupling phase there is 28.6 degrees lagging. While core Q is off, core I's swing reaches core Q's tank through its wells and the drain junctions of its PMOS pair, a capacitive path that seeds core Q on the Q-leading side (note above). A PMOS now shorts core Q's two wells together until the release, and an identical device, always off, sits across core I's wells so that both cores carry the same load. With it the function bench at that crossing locked at 90.04 degrees (scratch run). Once the tuning-node capacitor below was in, the crossing locked at 90.09 degrees with or without the switch, but startup at ss_cold still reached t90 in 79.5 ns with it against 91.1 ns without it (scratch runs), so it is kept. Switches of W 16, 8 and 4 um gave the same lock and took the well swing at ff_hot from 0.2175 to 0.2103, 0.2139 and 0.2148 V (coupling bench), so W 4 is used.
+
+Cores coupled through the tuning node
+-------------------------------------
+
+At ss, 85 C and 1.62 V the whole circuit locked with Q lagging I by 62.4 degrees, and the phase-noise pilot there read 55 degrees at 160 ns and 57 degrees at 480 ns, while qvco_core alone on the coupling bench's sources locked at 86.8 degrees (scratch runs). VTUNE carried 0.10 V peak to peak: it reaches the varactors through the bench's 1 kOhm with only their wells on it, and both cores' varactors draw their second-harmonic current from it. The two cores' second harmonics cancel only in exact quadrature, so VTUNE coupled the cores a second time. A 2 pF MIM on VWELL, tried first, cut VWELL's own ripple from 29 to 4 mV and left the lock at 62.3 degrees, so it was not kept. A 4 pF MIM from VTUNE to VSS inside qvco_core cuts the VTUNE ripple to 8 mV, and the lock at ss, 85 C becomes 90.27 degrees with equal amplitudes; wrong_sense then returns to I leading at all twelve points, ff_hot at code 0 and VTUNE 0.3 V included (89.99 degrees), where every coupling network had failed (scratch runs of function and wrong_sense).
+
+
+Well level noise at ss_cold
+---------------------------
+
+The filtered well level carries 13.1 nV per root Hz at 1 MHz at tt but 18.6 nV at ss_cold (bias_loop), against 15. A noise run of that bench with each device's share printed puts 78 % of it in the eight well-stage sinks XMW, half flicker and half channel noise, which the well stage's resistors turn into voltage. The well stage carries the most current at ss_cold, where the loop rests on its clamp at 0.33 V of forward bias. Twice the gate-filter capacitance gave 17.8 nV and twice the well stage gave 15.4 nV at 0.57 mW of bias power, so both were undone. At ss_cold VWELL is still 78 % of the phase-noise estimate, -112.87 dBc/Hz against -106 (scratch pnoise run). This is open.

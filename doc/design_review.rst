@@ -137,3 +137,13 @@ These changes were made during design, after the round above. They have not had 
      - blocks rows
      - The loop drives only its own small output and the replica's well. A copy of its pull-down current drives an eight-unit well stage through a gate filter (7.6 MOhm, 3 pF MOS capacitance) that a native follower precharges while bypassed, and the bypass also holds the filter resistor's taps.
      - bias_loop (margin, noise of the filtered node, power); bias_startup (release_error_mv at every corner and after a supply ramp); function fails if VWELL moves more than 5 mV in its window.
+   * - C5
+     - With core Q off, core I's swing reaches core Q's tank through its wells and its PMOS drain junctions and seeds it on the Q-leading side, so at ff, -40 C, 1.98 V the whole circuit locks with Q leading.
+     - blocks a row
+     - A PMOS shorts core Q's two wells together until its release; an identical off device across core I's wells keeps the loads equal.
+     - function_ff_cold; startup at ss_cold; coupling (well swing at ff_hot).
+   * - C6
+     - VTUNE, fed through the bench's 1 kOhm with only the varactor wells on it, carries both cores' varactor second harmonics, which cancel only in exact quadrature, so it couples the cores a second time: ss, 85 C locks at 62 degrees and wrong_sense stays Q-leading at ff_hot, code 0, VTUNE 0.3 V.
+     - blocks rows
+     - A 4 pF MIM from VTUNE to VSS inside qvco_core.
+     - wrong_sense at twelve points; function and pnoise at ss, 85 C.

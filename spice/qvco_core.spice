@@ -55,6 +55,26 @@ XRKWI2 LI2 IWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
 XRKWQ1 LQ1 QWP VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
 XRKWQ2 LQ2 QWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
 
+* seed block
+* With core Q off, core I's swing would reach core Q's tank through its wells and the drain junctions of its
+* PMOS pair, a capacitive path that seeds core Q about 45 deg on the Q-leading side. A PMOS shorts core Q's two
+* wells together until the release, so core Q starts from the coupling alone. W 4 (about 0.5 kOhm on at tt, against
+* the wells' 390 Ohm at 2.44 GHz) ended the Q-leading lock at ff, -40 C as W 16 did, and with the dummy below its
+* junctions take 1.2 % of the well swing at ff_hot once it is off.
+XQSP enq ENB_Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQSN enq ENB_Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQWS QWP enq QWN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the same device, always off, across core I's wells keeps the two cores' well loads equal
+XIWS IWP VDD IWN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tuning node decoupling
+* Both cores' varactors draw their second-harmonic current from VTUNE, and the two cores' second harmonics
+* cancel only in exact quadrature, so an undecoupled VTUNE couples the cores a second time and pulls them off
+* quadrature (62 deg at ss, 85 C). 4 pF holds VTUNE to about 8 Ohm at 4.9 GHz, and with a 1 kOhm source its
+* corner sits near 40 MHz, far above any tuning loop.
+XDT1 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XDT2 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+
 * well feeds from VWELL
 * 5 kOhm is still far above the well's own impedance at 2.44 GHz, so it sets little phase, and it lets the
 * wells follow VWELL within about 5 ns through the 1 pF each one carries at DC
