@@ -103,6 +103,8 @@ Sign-off run time
 
 The first whole sign-off run used 315 CPU-minutes. The trrandom start noise forced a time point every 10 ps, and every whole-circuit deck ran at a 2.5 ps step limit. The start noise now steps every 50 ps at 0.67 uA rms, the same density, the function bench runs at a 5 ps limit with KLU, and the start-up and re-enable benches at 10 ps. A 160 ns function run at tt fell from about 330 s to 154 s of CPU with the frequency 0.03 % and the I/Q lag 0.02 degrees apart (scratch runs of the first landing's circuit); KLU took a further 15 % off a 60 ns run with the same time points. The phase-noise bench now injects impulses on one side of each symmetric pair and mirrors the other, which halves its long paired run.
 
+A second round (the README's table) took the function bench to an 8 ps step limit, the trim to 6 ps and the model, coupling and wrong_sense benches to KLU at 4 ps, and the whole run then used 173 and 184 CPU-minutes on 8 cores, against about 150. A third attempt, the function bench at a 10 ps limit, saved only about 10 % of its CPU (68 to 61 s a run at tt) and doubled its amplitude ripple, so it was not kept. The phase-noise bench, seven runs of about 570 s, is now the largest share, and its impulse count and spacing are held by its own convergence (pnoise_convergence). This is open. At 184 CPU-minutes a two-core machine would need at least 92 minutes, within the 120 minutes of CI.
+
 Well current through the filter
 -------------------------------
 
@@ -126,12 +128,12 @@ In the whole circuit the reference took 50 ns at tt and about 90 ns at ss_cold t
 Start level at ss_cold
 ----------------------
 
-At ss_cold the loop rests on its clamp, and the copy of its current into the well stage reads 6 % low there, because the copy's drain sits 0.5 V below the loop output's and its limiter sees a smaller drain voltage. The wells settle 20 mV short of the loop's own level (0.33 against 0.35 V), so the bench's start level, taken against the loop's level, is never reached before the release. A low-threshold mirror lifted the copy's drain but turned the error to 13 % high at tt, through the PMOS mirror's own drain mismatch, and was undone. This is open.
+At ss_cold the loop rests on its clamp, and the copy of its current into the well stage reads 6 % low there, because the copy's drain sits 0.5 V below the loop output's and its limiter sees a smaller drain voltage. The wells settle 20 mV short of the loop's own level (0.33 against 0.35 V), so the bench's start level, taken against the loop's level, is never reached before the release. A low-threshold mirror lifted the copy's drain but turned the error to 13 % high at tt, through the PMOS mirror's own drain mismatch, and was undone. The static error is now fixed (see "Copy of the loop current at ss_cold"), and the start level is still late.
 
 Loop settling at tt
 -------------------
 
-At tt the loop output settles in 79 ns, against 60 ns. The clamp generator's diode carries only the difference of two mirrors (18 and 15 uA), so it rises only once the reference has settled from the start-up kick, about 30 ns after EN. Until then the loop output cannot leave VDDS and the comparison node winds up to the rail, and it comes back at about 10 mV per ns. A MIM kick on the clamp diode and a larger kick on the CTAT node did not help and were undone. This is open.
+At tt the loop output settles in 79 ns, against 60 ns. The clamp generator's diode carries only the difference of two mirrors (18 and 15 uA), so it rises only once the reference has settled from the start-up kick, about 30 ns after EN. Until then the loop output cannot leave VDDS and the comparison node winds up to the rail, and it comes back at about 10 mV per ns. A MIM kick on the clamp diode and a larger kick on the CTAT node did not help and were undone. The anti-windup below fixed it (see "Loop wind-up after enable").
 
 Cores start late at ss_cold
 ---------------------------
@@ -166,4 +168,30 @@ At ss, 85 C and 1.62 V the whole circuit locked with Q lagging I by 62.4 degrees
 Well level noise at ss_cold
 ---------------------------
 
-The filtered well level carries 13.1 nV per root Hz at 1 MHz at tt but 18.6 nV at ss_cold (bias_loop), against 15. A noise run of that bench with each device's share printed puts 78 % of it in the eight well-stage sinks XMW, half flicker and half channel noise, which the well stage's resistors turn into voltage. The well stage carries the most current at ss_cold, where the loop rests on its clamp at 0.33 V of forward bias. Twice the gate-filter capacitance gave 17.8 nV and twice the well stage gave 15.4 nV at 0.57 mW of bias power, so both were undone. At ss_cold VWELL is still 78 % of the phase-noise estimate, -112.87 dBc/Hz against -106 (scratch pnoise run). This is open.
+The filtered well level carries 13.1 nV per root Hz at 1 MHz at tt but 18.6 nV at ss_cold (bias_loop), against 15. A noise run of that bench with each device's share printed puts 78 % of it in the eight well-stage sinks XMW, half flicker and half channel noise, which the well stage's resistors turn into voltage. The well stage carries the most current at ss_cold, where the loop rests on its clamp at 0.33 V of forward bias. Twice the gate-filter capacitance gave 17.8 nV and twice the well stage gave 15.4 nV at 0.57 mW of bias power, so both were undone. Longer sinks lower both parts, because at the same current a longer device has less transconductance and more gate area. With XMW and XMDW at L 12 the level carried 11.6 nV at ss_cold, but the release moved the wells 3.8 mV at ss_cold and 4.5 mV at tt. At L 6 it carried 15.3 nV. A shorter XMDW of the same W/L (W 2, L 4) under L 8 sinks copied the loop current 12 % high. XMW and XMDW are now at L 8, and the filtered level carries 13.5 nV at ss_cold and 10.6 nV at tt (bias_loop, scratch runs of the circuit with the wind-up fix). The slower well stage then moved the wells 2.57 mV at the release at ss_cold, and the release timer's resistor went from 360 to 420 um, so the bypass opens 154, 209 and 118 ns after EN at tt, ss_cold and ff_hot and the release moves the wells 0.54, 1.56 and 0.36 mV (bias_startup). Before this change VWELL was 78 % of the phase-noise estimate at ss_cold, -112.87 dBc/Hz against -106, and after it 63 % of -115.13 dBc/Hz (scratch pnoise runs). At ss_cold the well pushing is steepest, because the loop rests on its clamp at 0.33 V of forward bias, so VWELL stays the main source there. This is open.
+
+Loop wind-up after enable
+-------------------------
+
+The comparison node y wound up while the clamp gate cl was still rising, 25 to 30 ns after EN. The loop output could not leave VDDS until then, so the replica current stayed below the target and y ran to about 1.5 V, against 0.82 V at its working point. It came back at about 15 mV per ns, and the loop output settled 78 ns after EN at tt (bias_startup). A low-threshold PMOS (XAW) from y to VSS, with its gate on cl and its well on VDD, now holds y one PMOS drop above cl, and y peaks at 1.0 V at tt. The MIM on y is removed, so y slews on its device capacitance alone, and so is the pull-up that preset y to VDD while nrdy was high, because it would fight XAW. The loop output now settles 52.0, 52.8 and 11.9 ns after EN at tt, ss_cold and ff_hot, and 43.0, 43.6 and 4.5 ns after the supply ramp (bias_startup). At tt bias_loop gives 42 MHz of unity-gain frequency with 81.3 degrees of margin, against 21 MHz and 89.5 degrees before.
+
+With XAW's well on y the loop settled in 50.8 ns, but the device leaked at the working point and moved the loop's level from 0.090 to 0.084 V. With the MIM kept the loop settled in 64.7 ns, and with half the MIM in 58.4 ns. Neither was kept. With y lower on the clamp, the loop output's clamp falls by 2 to 4 %, to 0.308, 0.155 and 0.030 V at -40, 27 and 85 C at tt (scratch operating points of the bias alone).
+
+Wells still settling at the release
+-----------------------------------
+
+The 2.3 to 2.5 mV that the release moved the wells at ss_cold did not come from the bypass's charge. The wells were still rising at the release, about 0.1 mV per ns, while the filtered gate held within 0.3 mV. They follow the well stage with a time constant of about 20 ns, and the cores' start at 70 to 90 ns pushes them again. Without the wind-up the wells no longer get the overdrive that the loop used to give them on its clamp, and the error at tt rose from 0.15 to 1.96 mV. Four ways to bring the wells in sooner were tried and undone (scratch runs of bias_startup):
+
+- The copy at twice the loop current into a 2:1 PMOS mirror gave 1.34 mV at tt but 2.25 mV at ss_cold.
+- A 6 by 6 um MIM on n1 gave 1.40 mV at tt, but the gate driver rang with 55 mV of overshoot.
+- Half the MIM back on y gave 1.60 mV at tt, but the loop then settled in 58.4 ns.
+- A 0.5 to 1 uA bleed through the mirror's diode, with an equal sink on n1, gave 0.39 to 0.89 mV at tt, but the earlier wells disturbed the switched rail and the loop took 58.6 to 61.9 ns.
+
+The release timer's resistor went from 320 to 360 um, so the bypass opened 129, 179 and 98 ns after EN at tt, ss_cold and ff_hot, and the release then moved the wells by 1.07, 1.51 and 0.91 mV from EN and by 0.38, 0.58 and 0.39 mV after the supply ramp (bias_startup). The quieter well stage (see "Well level noise at ss_cold") took the timer to 420 um. At tt the release falls inside the function bench's window, as before, and the wells move 2.2 mV in that window at tt against 0.4 mV before (function at tt, limit 5 mV).
+
+Copy of the loop current at ss_cold
+-----------------------------------
+
+Two drain-voltage differences made the copy into the well stage read low at ss_cold. The copy's limiter saw 0.24 V less drain voltage than the loop's, and the PMOS mirror's diode saw 1.26 V from source to drain against 0.64 V at its output n1. The wind-up fix lowers the loop limiter's drain, which took the shortfall from 21 to 16 mV. A PMOS with its gate on VSS (XMPK) in series with the diode now holds the diode's drain about one threshold above ground, close to n1. The wells then sit 3.5 mV short of the loop output at ss_cold and 0.3 mV short at tt (bias_startup). A copy at twice the loop current left them 17 mV short and was undone.
+
+The wells reach their start level 136 ns after EN at ss_cold, against 40 ns. The loop output is within 10 mV of its level only about 50 ns after EN, because cl still climbs 13 mV after 30 ns, the well stage's gate arrives about 45 ns after EN, and the wells follow with a time constant of about 22 ns until the cores' start pushes them back. Meeting 40 ns needs a clamp that settles by about 30 ns (see "No start in three mismatch samples at ss_cold") and a well stage several times faster, that is a lower resistor at a higher current. This is open.

@@ -147,3 +147,18 @@ These changes were made during design, after the round above. They have not had 
      - blocks rows
      - A 4 pF MIM from VTUNE to VSS inside qvco_core.
      - wrong_sense at twelve points; function and pnoise at ss, 85 C.
+   * - C7
+     - The loop's comparison node winds up to the rail while the clamp is still rising after EN, so the loop settles in 78 ns at tt.
+     - blocks a rule (settling within 60 ns)
+     - A low-threshold PMOS from the comparison node to VSS, gated by the clamp, holds that node one PMOS drop above the clamp. The MIM on the node and its pull-up to VDD are removed.
+     - bias_startup (t_settle_en_ns at every corner); bias_loop (margin at tt).
+   * - C8
+     - The PMOS mirror that copies the loop current into the well stage sees 0.6 V more drain voltage on its diode than on its output at ss_cold, so the wells sit 16 to 21 mV short of the loop.
+     - blocks a rule (start level)
+     - A PMOS with its gate on VSS in series with the mirror's diode holds the diode's drain near the output's.
+     - bias_startup (fwd_v against the loop output, t_start_ns at ss_cold).
+   * - C9
+     - The eight well-stage sinks carry most of the filtered well level's noise, 18.6 nV per root Hz at 1 MHz at ss_cold against 15.
+     - blocks a rule (well-level noise)
+     - The sinks and their driver XMDW are twice as long (L 8), and the release timer is longer to let the slower well stage settle.
+     - bias_loop (vwell_noise_nv at every corner); bias_startup (release_error_mv); pnoise (share of VWELL).

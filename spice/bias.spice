@@ -94,13 +94,15 @@ XMBN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=0.42 nf=1 ad=0.1218 as=0.121
 XMBPI vcp ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dominant pole
-XCY y VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* comparison node reset
+* y carries no capacitor of its own. Its device capacitance sets the dominant pole, and a larger one slows its return after start-up.
 XMYD y enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* comparison node preset
-* While nrdy is high y is pulled to VDD, so the output sits on the clamp (not at VDD) until the loop takes over.
-XPY y sudb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* anti-windup
+* Hold y within one PMOS drop of the clamp gate, so y cannot wind up to the rail while the output waits for the clamp.
+* The well on VDD raises that drop by body effect, so the leakage at the working point moves the loop's level by under 1 mV.
+* W 2 sinks the target's start-up excess within about 0.3 V above cl at tt.
+XAW y cl VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp generator
 * 7.2/4 of the CTAT current less 5.92/2 of the reference current gives a clamp of 0.32, 0.16 and 0.03 V at -40, 27 and 85 C (tt)
@@ -126,14 +128,18 @@ XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMSC xp y sc VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
 * W 16 keeps the mirror in saturation at the clamp current of ss_cold
-XMPD xp xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* XMPK holds the diode's drain about one PMOS threshold above ground, near n1, so both mirror halves see the
+* same drain voltage. Without it the wells sat 16 mV short of the loop output at ss_cold, where the diode's drain
+* was 0.6 V below n1. At W 8 its drop stays near that threshold up to the clamp current of ss_cold.
+XMPD xd xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMPK xp VSS xd VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPM n1 xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * well-stage gate driver
 * The native follower closes a local loop around XMDW, so gw is low-impedance and charges the filter capacitor
 * in a few ns while the bypass is closed. Its sink is raised about thirtyfold while bypassed by a switch in
 * triode. The follower's current does not set gw, so switching it off moves nothing.
-XMDW n1 gw VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDW n1 gw VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFE fd enb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF fd n1 gw VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XCC n1 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
@@ -174,14 +180,16 @@ XTPf6 gw bypg f6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as
 
 * well stage
 * eight units of XMDW into an eighth of the loop's resistor, so the wells sit at the loop's own forward bias
-XMW1 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW2 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW3 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW4 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW5 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW6 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW7 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW8 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The sinks set most of the filtered level's noise. L 8 (with XMDW to match) takes 18.6 nV per root Hz at ss_cold
+* to 13.5 nV, half of it flicker, and L 12 slowed the wells at the release.
+XMW1 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW2 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW3 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW4 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW5 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW6 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW7 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW8 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRW1 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRW2 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRW3 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
@@ -194,10 +202,10 @@ XRWS rw runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=2 ad=1.949 as=3.
 XMWW VWELL run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * release timer
-* About 110 ns from the end of nrdy at tt, after the wells have settled at every corner. Both reset devices discharge the timer at once when EN falls or the reference restarts.
+* About 150 ns from the end of nrdy at tt, after the wells have settled at every corner. Both reset devices discharge the timer at once when EN falls or the reference restarts.
 XTP1 tp1 runb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP2 tp2 nrdy tp1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=320
+XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=420
 XCT tm VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XTN1 tm runb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTN2 tm nrdy VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
