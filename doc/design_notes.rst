@@ -195,3 +195,8 @@ Copy of the loop current at ss_cold
 Two drain-voltage differences made the copy into the well stage read low at ss_cold. The copy's limiter saw 0.24 V less drain voltage than the loop's, and the PMOS mirror's diode saw 1.26 V from source to drain against 0.64 V at its output n1. The wind-up fix lowers the loop limiter's drain, which took the shortfall from 21 to 16 mV. A PMOS with its gate on VSS (XMPK) in series with the diode now holds the diode's drain about one threshold above ground, close to n1. The wells then sit 3.5 mV short of the loop output at ss_cold and 0.3 mV short at tt (bias_startup). A copy at twice the loop current left them 17 mV short and was undone.
 
 The wells reach their start level 136 ns after EN at ss_cold, against 40 ns. The loop output is within 10 mV of its level only about 50 ns after EN, because cl still climbs 13 mV after 30 ns, the well stage's gate arrives about 45 ns after EN, and the wells follow with a time constant of about 22 ns until the cores' start pushes them back. Meeting 40 ns needs a clamp that settles by about 30 ns (see "No start in three mismatch samples at ss_cold") and a well stage several times faster, that is a lower resistor at a higher current. This is open.
+
+Wider phase-error spread and slower start at ss_cold
+----------------------------------------------------
+
+The whole sign-off run after the seed switch, the tuning-node capacitor and the bias changes gave a phase-error sigma of 1.60 degrees over 25 of 30 samples at tt, against 1.10 degrees over 27 samples before, and 6 of 10 start-up samples at ss_cold started within the limit, against 7. Each change of the netlist reorders the kit's mismatch draws, so a sample number names a different draw in each circuit and samples cannot be compared one by one. Scratch runs of the first 13 samples gave a sigma of 1.26 degrees before the seed switch and the tuning-node capacitor and 2.08 degrees after them (7 and 9 of those samples measured), so the spread may come from removing the second coupling path through VTUNE, which also pulled the cores at tt. The anti-windup lowered the ss_cold clamp by 2 to 4 %, and the nominal start at ss_cold went from 79.5 to 81.6 ns (startup). The cause of the wider spread has not been isolated. It belongs to the phase-error work that follows.

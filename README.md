@@ -2,7 +2,7 @@
 
 Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 5 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, and clamps the forward well bias with a temperature-shaped limit. A copy of the loop's current drives a separate well stage, whose gate is low-pass filtered through 7.6 MOhm of res_high_po into 3 pF, so the wells' own DC current never flows through the filter. A 4-bit binary MIM band bank, pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core.
 
-The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 29 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench but one (ff_hot, code 0, VTUNE 0.3 V, listed in signoff/pending). Core Q's header is released by a peak detector on core I's tank once core I has reached more than half its amplitude, and EN low clears the whole start sequence.
+The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 29 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench. A 4 pF MIM holds VTUNE inside the macro, because the varactors of both cores draw their second-harmonic current from it and an undecoupled VTUNE couples the cores a second time. Core Q's header is released by a peak detector on core I's tank once core I has reached more than half its amplitude, and until then a PMOS shorts core Q's two wells together, so core I cannot seed core Q on the Q-leading side. EN low clears the whole start sequence.
 
 ## Pins
 
@@ -50,47 +50,51 @@ While you work, run one bench at one corner, for example
 
 ## Status
 
-The main function holds at every corner, but not at the crossing of ff, -40 C and 1.98 V, and three of the ten mismatch samples at ss_cold do not start. Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-23 (`.ci/run` in a clean clone, which runs `signoff run signoff/barley_quad.toml`) unless another run is named. signoff/pending lists each row that is not met, with its reason.
+The main function holds at every corner and at both crossings, and a Q-leading start returns to I leading at every point of the wrong_sense bench. Four of the ten mismatch samples at ss_cold do not start within the start-up limit. Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606c4, which runs `signoff run signoff/barley_quad.toml`) unless another run is named. signoff/pending lists each row that is not met, with its reason.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Q lags I, every corner | 84 to 96 deg | 90.05 to 90.61 deg | function |
-| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | -89.91 deg (not met: the whole circuit stays Q-leading) | function |
-| Steady amplitude ripple | at most 2 % | 0.09 to 0.15 % | function |
-| Amplitude imbalance | at most 1 dB | under 0.0002 dB | function |
-| Power, outputs loaded | at most 20 mW | 18.08 mW at tt | function |
-| Source-well forward at 85 C | at most 0.3 V | 0.147 to 0.277 V, the highest at ff during the lock transient (0.18 V in steady state, `signoff sim ... function --corner ff_hot`) | function at 85 C |
-| Phase error, mean + 3 sigma | within 6 deg | 3.57 deg over 27 of 30 samples (mean 0.26, sigma 1.10 deg); 3 samples not measured, the well level still moves in the window | function, 30 samples at tt |
-| Start-up at ss_cold | at most 100 ns | 67.2 to 88.6 ns in 7 of 10 samples; 3 samples do not start within 160 ns (not met) | startup |
-| Re-enable after a 100 ns EN low | at most 100 ns | 72.7 ns at ss_cold | restart |
-| Q-leading start returns | 84 to 96 deg | 90.0 deg at 11 of 12 points; -91.1 deg at ff_hot, code 0, VTUNE 0.3 V | wrong_sense |
-| Net coupling phase | 20 to 160 deg | 48.0 to 112.5 deg over the corners, 28.6 deg at ff, -40 C, 1.98 V, 103.8 to 144.3 deg at ss, 85 C, 1.62 V | coupling |
-| Well swing at ff_hot | at most 0.22 V | 0.2175 V | coupling |
-| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -112.3 dBc/Hz at ss_cold (VWELL 81 %) to -119.9 dBc/Hz; -118.0 dBc/Hz at tt (stretch limit -112); no value at ss, 85 C, where the cores have not locked by the end of the pilot | pnoise |
-| Well loop phase margin | at least 45 deg | 89.5 deg at tt, unity gain at 21 MHz | bias_loop |
-| Filtered well-level noise at 1 MHz | at most 15 nV per root Hz | 13.1 nV at tt | bias_loop |
-| Bias power | 0.3 mW at tt | 0.286 mW at tt | bias_loop |
-| Trim margin | at least 0 MHz | 54.2 to 107.0 MHz over the corners and supplies | trim |
-| Model frequency error | at most 1 % | 1.39 to 2.76 % (not met) | model |
-| Bias settling | at most 1000 ns | 11.6 to 78.1 ns | bias_startup |
+| Q lags I, every corner | 84 to 96 deg | 90.11 to 90.96 deg | function |
+| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | 90.09 deg | function |
+| Steady amplitude ripple | at most 2 % | 0.09 to 0.13 % | function |
+| Amplitude imbalance | at most 1 dB | under 0.0006 dB | function |
+| Power, outputs loaded | at most 20 mW | 18.11 mW at tt | function |
+| Source-well forward at 85 C | at most 0.3 V | 0.141 to 0.180 V | function at 85 C |
+| Phase error, mean + 3 sigma | within 6 deg | 5.14 deg over 25 of 30 samples (mean 0.34, sigma 1.60 deg); 5 samples not measured, the well level still moves in the window | function, 30 samples at tt |
+| Start-up at ss_cold | at most 100 ns | 78.4 to 91.5 ns in 6 of 10 samples; 2 samples do not settle and 2 never release core Q within 160 ns (not met) | startup |
+| Re-enable after a 100 ns EN low | at most 100 ns | 71.6 ns at ss_cold | restart |
+| Q-leading start returns | 84 to 96 deg | 89.99 to 90.07 deg at all 12 points | wrong_sense |
+| Net coupling phase | 20 to 160 deg | 48.2 to 113.0 deg over the corners, 29.5 to 46.0 deg at ff, -40 C, 1.98 V, 109.2 to 144.2 deg at ss, 85 C, 1.62 V | coupling |
+| Well swing at ff_hot | at most 0.22 V | 0.2191 V | coupling |
+| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -115.13 dBc/Hz at ss_cold (VWELL 63 %) to -120.08 dBc/Hz at ss, 85 C; -118.54 dBc/Hz at tt (stretch limit -112) | pnoise |
+| Well loop phase margin | at least 45 deg | 81.4 deg at tt, unity gain at 41 MHz | bias_loop |
+| Filtered well-level noise at 1 MHz | at most 15 nV per root Hz | 10.6 nV at tt | bias_loop |
+| Bias power | 0.3 mW at tt | 0.285 mW at tt | bias_loop |
+| Trim margin | at least 0 MHz | 42.5 to 93.1 MHz over the corners and supplies | trim |
+| Model frequency error | at most 1 % | 1.13 to 2.75 % (not met) | model |
+| Bias settling | at most 1000 ns | 11.9 to 53.8 ns | bias_startup |
 
-The trimmed code's Kvco still changes sign once at every corner and supply. The well level now settles on a separate, filtered well stage. The loop output itself settles in 53 ns at ss_cold and 12 ns at ff_hot but in 78 ns at tt, against 60 ns, and at ss_cold the wells settle 20 mV short of the loop's level. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
+The trimmed code's Kvco still changes sign once at 8 of the 9 corner and supply points. The loop output settles within 60 ns of EN at every corner (50.8, 53.8 and 11.9 ns at tt, ss_cold and ff_hot), and the filter's release moves the wells by at most 1.56 mV (bias_startup). At ss_cold the wells reach their start level only 167.5 ns after EN, against 40 ns, and VWELL is still the largest source of the phase-noise estimate in the cold. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
 
 ### Run time
 
-The last whole sign-off run (2026-12-23, before this landing's bias change) took 65 minutes on 8 cores and used 445 CPU-minutes, measured by the shell's time of `signoff run`, against about 150 in the plan. This landing cuts the step counts again. Each bench's CPU time for one run at tt, alone on the machine, before and after (user and system time of `signoff sim ... --corner tt`, divided by its runs):
+The whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606c4) took 24.5 minutes on 8 cores and used 176 CPU-minutes (user and system time of the whole command), against about 150 in the plan. Earlier runs of the same bench set used 173 and 184 CPU-minutes, and the first used 445. Each bench's share below is the time from the start to the last file of each run folder in that run, summed over its runs. Every ngspice run is single-threaded and at most eight ran at once, so this is close to CPU time.
 
-| Bench | Runs in the whole run | CPU-s a run, before | CPU-s a run, after | Change |
-|---|---|---|---|---|
-| function | 37 | 87 | 68 | 8 ps step limit instead of 5 ps (I/Q lag 0.007 deg, frequency 0.03 % apart) |
-| trim | 9 | 220 | 193 | 6 ps step |
-| model | 3 | 155 | 125 | KLU, 4 ps step in the core runs |
-| coupling | 5 | 23 | 16 | KLU, 4 ps step, fewer stored vectors |
-| wrong_sense | 12 | 29 | 14 | KLU, 4 ps step |
-| buffer | 3 | 7.4 | 4.8 | KLU, 1 ps step |
-| pnoise | 7 | about 570 | about 570 | none; its pair run holds 64 impulses 5 ns apart, and shorter spacing moves the estimate by 5 dB |
+| Bench | Runs | Minutes, all runs | Seconds a run |
+|---|---|---|---|
+| pnoise | 7 | 69.5 | 596 |
+| function | 37 | 45.5 | 74 |
+| trim | 9 | 31.9 | 213 |
+| startup | 10 | 10.3 | 62 |
+| model | 3 | 6.8 | 135 |
+| bias_startup | 3 | 4.9 | 98 |
+| wrong_sense | 12 | 2.7 | 14 |
+| restart | 1 | 1.9 | 115 |
+| coupling | 5 | 1.2 | 14 |
+| buffer | 3 | 0.2 | 3 |
+| bias_loop | 1 | 0.1 | 6 |
 
-The whole sign-off run of this landing (`.ci/run` in a clean clone, 2026-12-23) took 24.2 and 25.7 minutes on 8 cores and 173 and 184 CPU-minutes in two runs of the same circuit (user and system time of the whole command), against about 150 in the plan. The spread comes from the load on the machine. One phase-noise run and three start-up samples stopped early, so a run with every pilot settled will cost a little more. signoff/pending lists the budget.
+The planted fault's rerun of function_tt took a further 71 s. The phase-noise bench is the largest share. Its pair run holds 64 impulses 5 ns apart, and its count and spacing are held by its own convergence (pnoise_convergence in signoff/pending). The step limits of the other benches were cut in two earlier rounds (doc/design_notes.rst, "Sign-off run time"). At 176 CPU-minutes a two-core machine would need at least 88 minutes, within the 120 minutes of CI. signoff/pending lists the budget.
 
 ## Layout of the project
 
