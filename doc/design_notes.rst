@@ -199,4 +199,4 @@ The wells reach their start level 136 ns after EN at ss_cold, against 40 ns. The
 Wider phase-error spread and slower start at ss_cold
 ----------------------------------------------------
 
-The whole sign-off run after the seed switch, the tuning-node capacitor and the bias changes gave a phase-error sigma of 1.60 degrees over 25 of 30 samples at tt, against 1.10 degrees over 27 samples before, and 6 of 10 start-up samples at ss_cold started within the limit, against 7. Each change of the netlist reorders the kit's mismatch draws, so a sample number names a different draw in each circuit and samples cannot be compared one by one. Scratch runs of the first 13 samples gave a sigma of 1.26 degrees before the seed switch and the tuning-node capacitor and 2.08 degrees after them (7 and 9 of those samples measured), so the spread may come from removing the second coupling path through VTUNE, which also pulled the cores at tt. The anti-windup lowered the ss_cold clamp by 2 to 4 %, and the nominal start at ss_cold went from 79.5 to 81.6 ns (startup). The cause of the wider spread has not been isolated. It belongs to the phase-error work that follows.
+The whole sign-off run after the seed switch, the tuning-node capacitor and the bias changes gave a phase-error sigma of 1.60 degrees over 25 of 30 samples at tt, against 1.10 degrees over 27 samples before, and 6 of 10 start-up samples at ss_cold started within the limit, against 7. Each change of the netlist reorders the kit's mismatch draws, so a sample number names a different draw in each circuit and samples cannot be compared one by one. Scratch runs of the first 13 samples of function at tt gave a sigma of 1.14 degrees before the seed switch and the tuning-node capacitor and 1.67 degrees after them, with the first bias (11 of the 13 samples measured in each), so the spread may come from removing the second coupling path through VTUNE, which also pulled the cores at tt. The anti-windup lowered the ss_cold clamp by 2 to 4 %, and the nominal start at ss_cold went from 79.5 to 81.6 ns (startup). The cause of the wider spread has not been isolated. It belongs to the phase-error work that follows.
