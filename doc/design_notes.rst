@@ -103,7 +103,7 @@ Sign-off run time
 
 The first whole sign-off run used 315 CPU-minutes. The trrandom start noise forced a time point every 10 ps, and every whole-circuit deck ran at a 2.5 ps step limit. The start noise now steps every 50 ps at 0.67 uA rms, the same density, the function bench runs at a 5 ps limit with KLU, and the start-up and re-enable benches at 10 ps. A 160 ns function run at tt fell from about 330 s to 154 s of CPU with the frequency 0.03 % and the I/Q lag 0.02 degrees apart (scratch runs of the first landing's circuit); KLU took a further 15 % off a 60 ns run with the same time points. The phase-noise bench now injects impulses on one side of each symmetric pair and mirrors the other, which halves its long paired run.
 
-A second round (the README's table) took the function bench to an 8 ps step limit, the trim to 6 ps and the model, coupling and wrong_sense benches to KLU at 4 ps, and the whole run then used 173 and 184 CPU-minutes on 8 cores, against about 150. A third attempt, the function bench at a 10 ps limit, saved only about 10 % of its CPU (68 to 61 s a run at tt) and doubled its amplitude ripple, so it was not kept. The phase-noise bench, seven runs of about 570 s, is now the largest share, and its impulse count and spacing are held by its own convergence (pnoise_convergence). This is open. At 184 CPU-minutes a two-core machine would need at least 92 minutes, within the 120 minutes of CI.
+A second round (the README's table) took the function bench to an 8 ps step limit, the trim to 6 ps and the model, coupling and wrong_sense benches to KLU at 4 ps, and the whole run then used 173 and 184 CPU-minutes on 8 cores, against about 150. A third attempt, the function bench at a 10 ps limit, saved only about 10 % of its CPU (68 to 61 s a run at tt) and doubled its amplitude ripple, so it was not kept. The phase-noise bench, seven runs of about 570 s, is now the largest share, and its impulse count and spacing are held by its own convergence (pnoise_convergence). This is open. The runs of 2026-12-24 used 176 and 206 CPU-minutes for the same circuit, and at 206 CPU-minutes a two-core machine would need at least 103 minutes, within the 120 minutes of CI but with little room.
 
 Well current through the filter
 -------------------------------

@@ -78,7 +78,7 @@ The trimmed code's Kvco still changes sign once at 8 of the 9 corner and supply 
 
 ### Run time
 
-The whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606c4) took 24.5 minutes on 8 cores and used 176 CPU-minutes (user and system time of the whole command), against about 150 in the plan. Earlier runs of the same bench set used 173 and 184 CPU-minutes, and the first used 445. Each bench's share below is the time from the start to the last file of each run folder in that run, summed over its runs. Every ngspice run is single-threaded and at most eight ran at once, so this is close to CPU time.
+The whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606c4) took 24.5 minutes on 8 cores and used 176 CPU-minutes (user and system time of the whole command), against about 150 in the plan. A second run of the same circuit (commit 4cfe0b5, which changes only documents) took 28.7 minutes and 206 CPU-minutes, with the same figures. Earlier runs of the same bench set used 173 and 184 CPU-minutes, and the first used 445. Each bench's share below is the time from the start to the last file of each run folder in that run, summed over its runs. Every ngspice run is single-threaded and at most eight ran at once, so this is close to CPU time.
 
 | Bench | Runs | Minutes, all runs | Seconds a run |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606
 | buffer | 3 | 0.2 | 3 |
 | bias_loop | 1 | 0.1 | 6 |
 
-The planted fault's rerun of function_tt took a further 71 s. The phase-noise bench is the largest share. Its pair run holds 64 impulses 5 ns apart, and its count and spacing are held by its own convergence (pnoise_convergence in signoff/pending). The step limits of the other benches were cut in two earlier rounds (doc/design_notes.rst, "Sign-off run time"). At 176 CPU-minutes a two-core machine would need at least 88 minutes, within the 120 minutes of CI. signoff/pending lists the budget.
+The planted fault's rerun of function_tt took a further 71 s. The phase-noise bench is the largest share. Its pair run holds 64 impulses 5 ns apart, and its count and spacing are held by its own convergence (pnoise_convergence in signoff/pending). The step limits of the other benches were cut in two earlier rounds (doc/design_notes.rst, "Sign-off run time"). At 176 to 206 CPU-minutes a two-core machine would need at least 88 to 103 minutes, within the 120 minutes of CI but with little room. signoff/pending lists the budget.
 
 ## Layout of the project
 
