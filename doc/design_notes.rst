@@ -168,12 +168,12 @@ At ss, 85 C and 1.62 V the whole circuit locked with Q lagging I by 62.4 degrees
 Well level noise at ss_cold
 ---------------------------
 
-The filtered well level carries 13.1 nV per root Hz at 1 MHz at tt but 18.6 nV at ss_cold (bias_loop), against 15. A noise run of that bench with each device's share printed puts 78 % of it in the eight well-stage sinks XMW, half flicker and half channel noise, which the well stage's resistors turn into voltage. The well stage carries the most current at ss_cold, where the loop rests on its clamp at 0.33 V of forward bias. Twice the gate-filter capacitance gave 17.8 nV and twice the well stage gave 15.4 nV at 0.57 mW of bias power, so both were undone. Longer sinks lower both parts, because at the same current a longer device has less transconductance and more gate area. With XMW and XMDW at L 12 the level carried 11.6 nV at ss_cold, but the release moved the wells 3.8 mV at ss_cold and 4.5 mV at tt. At L 6 it carried 15.3 nV. A shorter XMDW of the same W/L (W 2, L 4) under L 8 sinks copied the loop current 12 % high. XMW and XMDW are now at L 8, and the filtered level carries 13.5 nV at ss_cold and 10.6 nV at tt (bias_loop, scratch runs of the circuit with the wind-up fix). The slower well stage then moved the wells 2.57 mV at the release at ss_cold, and the release timer's resistor went from 360 to 420 um, so the bypass opens 154, 209 and 118 ns after EN at tt, ss_cold and ff_hot and the release moves the wells 0.54, 1.56 and 0.36 mV (bias_startup). Before this change VWELL was 78 % of the phase-noise estimate at ss_cold, -112.87 dBc/Hz against -106, and after it 63 % of -115.13 dBc/Hz (scratch pnoise runs). At ss_cold the well pushing is steepest, because the loop rests on its clamp at 0.33 V of forward bias, so VWELL stays the main source there. This is open.
+Before this change the filtered well level carried 13.1 nV per root Hz at 1 MHz at tt but 18.6 nV at ss_cold (scratch runs of bias_loop), against 15. A noise run of that bench with each device's share printed puts 78 % of it in the eight well-stage sinks XMW, half flicker and half channel noise, which the well stage's resistors turn into voltage. The well stage carries the most current at ss_cold, where the loop rests on its clamp at 0.33 V of forward bias. Twice the gate-filter capacitance gave 17.8 nV and twice the well stage gave 15.4 nV at 0.57 mW of bias power, so both were undone. Longer sinks lower both parts, because at the same current a longer device has less transconductance and more gate area. With XMW and XMDW at L 12 the level carried 11.6 nV at ss_cold, but the release moved the wells 3.8 mV at ss_cold and 4.5 mV at tt. At L 6 it carried 15.3 nV. A shorter XMDW of the same W/L (W 2, L 4) under L 8 sinks copied the loop current 12 % high. XMW and XMDW are now at L 8, and the filtered level carries 13.5 nV at ss_cold and 10.6 nV at tt (bias_loop, scratch runs of the circuit with the wind-up fix). The slower well stage then moved the wells 2.57 mV at the release at ss_cold, and the release timer's resistor went from 360 to 420 um, so the bypass opens 154, 209 and 118 ns after EN at tt, ss_cold and ff_hot and the release moves the wells 0.54, 1.56 and 0.36 mV (bias_startup). Before this change VWELL was 78 % of the phase-noise estimate at ss_cold, -112.87 dBc/Hz against -106, and after it 63 % of -115.13 dBc/Hz (scratch pnoise runs). At ss_cold the well pushing is steepest, because the loop rests on its clamp at 0.33 V of forward bias, so VWELL stays the main source there. This is open.
 
 Loop wind-up after enable
 -------------------------
 
-The comparison node y wound up while the clamp gate cl was still rising, 25 to 30 ns after EN. The loop output could not leave VDDS until then, so the replica current stayed below the target and y ran to about 1.5 V, against 0.82 V at its working point. It came back at about 15 mV per ns, and the loop output settled 78 ns after EN at tt (bias_startup). A low-threshold PMOS (XAW) from y to VSS, with its gate on cl and its well on VDD, now holds y one PMOS drop above cl, and y peaks at 1.0 V at tt. The MIM on y is removed, so y slews on its device capacitance alone, and so is the pull-up that preset y to VDD while nrdy was high, because it would fight XAW. The loop output now settles 52.0, 52.8 and 11.9 ns after EN at tt, ss_cold and ff_hot, and 43.0, 43.6 and 4.5 ns after the supply ramp (bias_startup). At tt bias_loop gives 42 MHz of unity-gain frequency with 81.3 degrees of margin, against 21 MHz and 89.5 degrees before.
+The comparison node y wound up while the clamp gate cl was still rising, 25 to 30 ns after EN. The loop output could not leave VDDS until then, so the replica current stayed below the target and y ran to about 1.5 V, against 0.82 V at its working point. It came back at about 15 mV per ns, and the loop output settled 78 ns after EN at tt (bias_startup). A low-threshold PMOS (XAW) from y to VSS, with its gate on cl and its well on VDD, now holds y one PMOS drop above cl, and y peaks at 1.0 V at tt. The MIM on y is removed, so y slews on its device capacitance alone, and so is the pull-up that preset y to VDD while nrdy was high, because it would fight XAW. The loop output then settled 52.0, 52.8 and 11.9 ns after EN at tt, ss_cold and ff_hot, and 43.0, 43.6 and 4.5 ns after the supply ramp, and bias_loop gave 42 MHz of unity-gain frequency with 81.3 degrees of margin at tt, against 21 MHz and 89.5 degrees before (scratch runs). With the quieter well stage below, the sign-off run of 2026-12-24 gives 50.8, 53.8 and 11.9 ns (bias_startup) and 41 MHz with 81.4 degrees (bias_loop at tt).
 
 With XAW's well on y the loop settled in 50.8 ns, but the device leaked at the working point and moved the loop's level from 0.090 to 0.084 V. With the MIM kept the loop settled in 64.7 ns, and with half the MIM in 58.4 ns. Neither was kept. With y lower on the clamp, the loop output's clamp falls by 2 to 4 %, to 0.308, 0.155 and 0.030 V at -40, 27 and 85 C at tt (scratch operating points of the bias alone).
 
@@ -192,9 +192,9 @@ The release timer's resistor went from 320 to 360 um, so the bypass opened 129, 
 Copy of the loop current at ss_cold
 -----------------------------------
 
-Two drain-voltage differences made the copy into the well stage read low at ss_cold. The copy's limiter saw 0.24 V less drain voltage than the loop's, and the PMOS mirror's diode saw 1.26 V from source to drain against 0.64 V at its output n1. The wind-up fix lowers the loop limiter's drain, which took the shortfall from 21 to 16 mV. A PMOS with its gate on VSS (XMPK) in series with the diode now holds the diode's drain about one threshold above ground, close to n1. The wells then sit 3.5 mV short of the loop output at ss_cold and 0.3 mV short at tt (bias_startup). A copy at twice the loop current left them 17 mV short and was undone.
+Two drain-voltage differences made the copy into the well stage read low at ss_cold. The copy's limiter saw 0.24 V less drain voltage than the loop's, and the PMOS mirror's diode saw 1.26 V from source to drain against 0.64 V at its output n1. The wind-up fix lowers the loop limiter's drain, which took the shortfall from 21 to 16 mV. A PMOS with its gate on VSS (XMPK) in series with the diode now holds the diode's drain about one threshold above ground, close to n1. The wells then sat 3.5 mV short of the loop output at ss_cold and 0.3 mV short at tt (scratch runs of bias_startup). With the longer well-stage sinks they sit 6.7 mV short at ss_cold and 1.6 mV short at tt (bias_startup, sign-off run of 2026-12-24). A copy at twice the loop current left them 17 mV short and was undone.
 
-The wells reach their start level 136 ns after EN at ss_cold, against 40 ns. The loop output is within 10 mV of its level only about 50 ns after EN, because cl still climbs 13 mV after 30 ns, the well stage's gate arrives about 45 ns after EN, and the wells follow with a time constant of about 22 ns until the cores' start pushes them back. Meeting 40 ns needs a clamp that settles by about 30 ns (see "No start in three mismatch samples at ss_cold") and a well stage several times faster, that is a lower resistor at a higher current. This is open.
+The wells reached their start level 136 ns after EN at ss_cold in those scratch runs, and reach it 167.5 ns after EN with the longer sinks (bias_startup, sign-off run of 2026-12-24), against 40 ns. The loop output is within 10 mV of its level only about 50 ns after EN, because cl still climbs 13 mV after 30 ns, the well stage's gate arrives about 45 ns after EN, and the wells follow with a time constant of about 22 ns until the cores' start pushes them back. Meeting 40 ns needs a clamp that settles by about 30 ns (see "No start in three mismatch samples at ss_cold") and a well stage several times faster, that is a lower resistor at a higher current. This is open.
 
 Wider phase-error spread and slower start at ss_cold
 ----------------------------------------------------

@@ -151,7 +151,7 @@ These changes were made during design, after the round above. They have not had 
      - The loop's comparison node winds up to the rail while the clamp is still rising after EN, so the loop settles in 78 ns at tt.
      - blocks a rule (settling within 60 ns)
      - A low-threshold PMOS from the comparison node to VSS, gated by the clamp, holds that node one PMOS drop above the clamp. The MIM on the node and its pull-up to VDD are removed.
-     - bias_startup (t_settle_en_ns at every corner); bias_loop (margin at tt).
+     - bias_startup prints t_settle_en_ns at every corner, read against 60 ns (its row holds 1000 ns); bias_loop (margin at tt).
    * - C8
      - The PMOS mirror that copies the loop current into the well stage sees 0.6 V more drain voltage on its diode than on its output at ss_cold, so the wells sit 16 to 21 mV short of the loop.
      - blocks a rule (start level)
@@ -161,4 +161,4 @@ These changes were made during design, after the round above. They have not had 
      - The eight well-stage sinks carry most of the filtered well level's noise, 18.6 nV per root Hz at 1 MHz at ss_cold against 15.
      - blocks a rule (well-level noise)
      - The sinks and their driver XMDW are twice as long (L 8), and the release timer is longer to let the slower well stage settle.
-     - bias_loop (vwell_noise_nv at every corner); bias_startup (release_error_mv); pnoise (share of VWELL).
+     - bias_loop prints vwell_noise_nv at tt in the sign-off run (ss_cold and ff_hot in scratch runs), read against 15 nV; bias_startup prints release_error_mv at every corner, read against 2 mV; pnoise prints the share of VWELL.
