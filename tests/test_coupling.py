@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model import coupling, coupling_bench
-from model.waveform import MeasureError
+from benches import coupling, coupling_bench
+from benches.waveform import MeasureError
 
 FREQUENCY = 2.4e9
 CYCLES = 8

@@ -6,8 +6,9 @@ import os
 import numpy as np
 import pytest
 
-from model import circuit, model, spice, trim_bench, waveform
-from model.model_bench import capacitance
+from model import model
+from benches import circuit, spice, trim_bench, waveform
+from benches.model_bench import capacitance
 
 FREQUENCY = 2.44e9
 

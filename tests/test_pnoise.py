@@ -7,7 +7,8 @@ import os
 import numpy as np
 import pytest
 
-from model import pnoise, pnoise_bench
+from model import pnoise
+from benches import pnoise_bench
 from model.pnoise import EstimateError
 
 KT = 1.380649e-23 * 300.15

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model import waveform
-from model.waveform import MeasureError
+from benches import waveform
+from benches.waveform import MeasureError
 
 FREQUENCY = 2.44e9
 STEP = 2.5e-12

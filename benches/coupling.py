@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from model import waveform
-from model.waveform import MeasureError
+from benches import waveform
+from benches.waveform import MeasureError
 
 # cases of the replay, by how the recorded well waveforms reach the pair
 CASES = ("recorded", "held", "swapped", "early", "late")

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from model import spice, waveform
+from benches import spice, waveform
 
 # whole circuit, enabled from the start, pins through 1 kOhm
 STIMULUS = """

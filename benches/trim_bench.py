@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from model import circuit, spice, trim, waveform
+from model import trim
+from benches import circuit, spice, waveform
 
 CODE_A = 3
 CODE_B = 12

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import coupling, spice, waveform
+from benches import coupling, spice, waveform
 
 # band ends: highest frequency and swing, and lowest frequency
 POINTS = ((0, 0.3), (15, 1.5))
@@ -242,7 +242,7 @@ def sense_bench(folder, header, cells, drop):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("phase", "sense"):
-        print("usage: python3 -m model.coupling_bench phase|sense", file=sys.stderr)
+        print("usage: python3 -m benches.coupling_bench phase|sense", file=sys.stderr)
         return 2
     try:
         folder, header_path, netlist = spice.environment()

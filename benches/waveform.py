@@ -264,7 +264,7 @@ def startup_time(waves, enable_time, settle_span=60e-9, final_span=30e-9):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("function", "startup"):
-        print("usage: python3 -m model.waveform function|startup", file=sys.stderr)
+        print("usage: python3 -m benches.waveform function|startup", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:

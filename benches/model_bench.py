@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from model import circuit, model, spice, waveform
+from model import model
+from benches import circuit, spice, waveform
 
 FREQUENCY = 2.44e9
 VTUNE_POINTS = np.linspace(0.3, 1.5, 9)

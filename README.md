@@ -36,17 +36,17 @@ While you work, run one bench at one corner, for example
 
 | Bench | Kind | Prints |
 |---|---|---|
-| function | deck, post model.waveform | iq_deg, phase_err_deg, imbalance_db, ripple_pct, p_mw, p_cores_mw, p_other_mw, i_core_i_ma, i_core_q_ma, fwd_v, vwell_drift_mv, vsw_fwd_v, vmax_ox_v, f_ghz, swing_v |
-| startup | deck, post model.waveform | t90_ns, q_release_ns |
-| restart | deck, post model.waveform | t90_ns after a 100 ns EN low, q_release_ns |
-| wrong_sense | command, model.coupling_bench sense | iq_deg after a Q-leading kick, on qvco_core and its inductors |
-| coupling | command, model.coupling_bench phase | net_phase_deg (replayed back-gate injection), well_swing_v |
+| function | deck, post benches.waveform | iq_deg, phase_err_deg, imbalance_db, ripple_pct, p_mw, p_cores_mw, p_other_mw, i_core_i_ma, i_core_q_ma, fwd_v, vwell_drift_mv, vsw_fwd_v, vmax_ox_v, f_ghz, swing_v |
+| startup | deck, post benches.waveform | t90_ns, q_release_ns |
+| restart | deck, post benches.waveform | t90_ns after a 100 ns EN low, q_release_ns |
+| wrong_sense | command, benches.coupling_bench sense | iq_deg after a Q-leading kick, on qvco_core and its inductors |
+| coupling | command, benches.coupling_bench phase | net_phase_deg (replayed back-gate injection), well_swing_v |
 | bias_loop | deck | pm_deg in both filter states, ugf_mhz, fwd_v, i_replica_ua, p_bias_mw, at_clamp, at_vdd, vwell_noise_nv, vloop_noise_nv |
 | bias_startup | deck | t_settle_ns, t_start_ns, release_error_mv, fwd_v |
 | buffer | deck | the buffer on its own |
-| pnoise | command, model.pnoise_bench | l1m_dbc and each source's share |
-| trim | command, model.trim_bench | margin_mhz, code, kvco_sign_changes |
-| model | command, model.model_bench | f_err_pct |
+| pnoise | command, benches.pnoise_bench | l1m_dbc and each source's share |
+| trim | command, benches.trim_bench | margin_mhz, code, kvco_sign_changes |
+| model | command, benches.model_bench | f_err_pct |
 
 ## Status
 
@@ -98,4 +98,4 @@ The planted fault's rerun of function_tt took a further 71 s. The phase-noise be
 
 ## Layout of the project
 
-spice/ holds one block a file and the top level (barley_quad.spice), benches/ the decks, model/ the Python model, the trim, the phase-noise estimator and the measures that the benches use, tests/ their unit tests, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review and the design notes.
+spice/ holds one block a file and the top level (barley_quad.spice), model/ what a user of the macro runs (the Python model, the trim script and the phase-noise estimator), benches/ the decks and the scripts that drive the command benches and measure their waveforms, tests/ their unit tests, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review and the design notes.
