@@ -6,6 +6,16 @@ import numpy as np
 
 from benches import spice, waveform
 
+# The bias's release timer node, held at zero at the operating point of a run that starts with EN high.
+# The well filter is then bypassed at the start and released as after an EN edge, so the wells follow
+# the loop's own level in oscillation instead of the level frozen at the balanced operating point.
+RELEASE_TIMER = "xbias.tm"
+
+
+def release_hold(copies=("xdut",)):
+    return [f".ic v({copy}.{RELEASE_TIMER})=0" for copy in copies]
+
+
 # whole circuit, enabled from the start, pins through 1 kOhm
 STIMULUS = """
 VSUP SUP 0 {{vdd}}
@@ -26,6 +36,7 @@ INQP xdut.qp 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 INQN xdut.qn 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 IKI xdut.in xdut.ip PULSE(0 2m 0.2n 20p 20p 80p 1)
 IKQ xdut.qn xdut.qp PULSE(0 2m 0.3n 20p 20p 80p 1)
+{hold}
 .save v(vtune) v(xdut.ip) v(xdut.in)
 .options klu
 .control
@@ -65,7 +76,8 @@ def deck(title, header, netlist, bits, vtune_points, stop, step=5e-12):
     with open(netlist) as handle:
         cells = handle.read()
     return "\n".join([title, header, cells, spice.top_level(),
-                      STIMULUS.format(bits=bits, vtune=pwl(vtune_points), stop=f"{stop:.4g}", step=f"{step:.4g}")])
+                      STIMULUS.format(bits=bits, vtune=pwl(vtune_points), stop=f"{stop:.4g}", step=f"{step:.4g}",
+                                    hold="\n".join(release_hold()))])
 
 
 def cycle_frequencies(folder, plus="xdut.ip", minus="xdut.in", vtune="vtune"):

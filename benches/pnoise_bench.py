@@ -9,6 +9,7 @@ import time
 
 import numpy as np
 
+from benches import circuit
 from model import pnoise
 from model.pnoise import EstimateError
 
@@ -28,6 +29,10 @@ STEP = 6e-12
 CHARGE_SHARE = 0.01
 SENSE_OHM = 1e-3
 SHORT_FARAD = 1.0
+
+# The wells follow the loop output within the release error and the well-stage copy's offset; a well level
+# frozen at the operating point sits about 11 mV away at tt.
+WELL_GUARD = 5e-3
 
 GROUPS = ["nmos_pairs", "pmos_pairs", "tank_loss", "well_network", "vwell", "switched_rails",
           "varactors", "band_bank", "buffers", "control", "core_other", "other"]
@@ -229,7 +234,8 @@ def pins(copies=("xdut",)):
     lines = ["* supply, pins and loads",
              "* Bench resistors are noiseless, so only the macro's own devices reach the estimate.",
              "* EN is high from the operating point on, so the bias starts from its DC point; its settling from",
-             "* an enable edge is what the startup and bias_startup benches cover.",
+             "* an enable edge is what the startup and bias_startup benches cover. The transient decks hold the",
+             "* release timer at zero there, so the well filter is released as after an EN edge.",
              "VSUP SUP 0 {vdd}", "VEN ENS 0 DC {vdd}", "VB0 B0S 0 0", "VB1 B1S 0 0", "VB2 B2S 0 0",
              "VB3 B3S 0 {vdd}", "VVT VTS 0 0.9"]
     for copy in copies:
@@ -262,7 +268,8 @@ def transient_deck(title, paths, schedule, stop, raw, start=0.0):
     copies = ["xdut"] if schedule is None else ["xdut", "xref"]
     lines = [f"Barley-Quad phase-noise transient, {title}", includes(*paths), pins(copies)]
     lines += start_noise(copies)
-    saved = [f"v({node})" for node in PORTS + ["xdut.vwell"]]
+    lines += ["* well filter bypassed at the start"] + circuit.release_hold(copies)
+    saved = [f"v({node})" for node in PORTS + ["xdut.vwell", "xdut.vloop"]]
     if schedule is not None:
         lines += ["* charge impulses into XDUT only"] + impulse_sources(schedule, IMPULSE_PORTS)
         saved += [f"v({node.replace('xdut.', 'xref.', 1)})" for node in PORTS + ["xdut.vwell"]]
@@ -313,13 +320,19 @@ def main():
         with open(os.path.join(folder, "pilot.sp"), "w") as handle:
             handle.write(transient_deck("pilot", paths, None, PILOT, "pilot.raw"))
         run_ngspice(os.path.join(folder, "pilot.sp"), os.path.join(folder, "pilot.log"), ["pilot.raw"])
-        pilot = pnoise.read_waveforms(os.path.join(folder, "pilot.raw"), PORTS + ["xdut.vwell"])
+        pilot = pnoise.read_waveforms(os.path.join(folder, "pilot.raw"), PORTS + ["xdut.vwell", "xdut.vloop"])
         observed = {f"{plus} - {minus}": pilot[plus] - pilot[minus] for plus, minus in OBSERVE}
         settled, cause = pnoise.settle_time(pilot["time"], observed, {"VWELL": pilot["xdut.vwell"]}, PILOT)
         first = 10e-9 * math.ceil((settled + 10e-9) / 10e-9)
         if first > PILOT - SETTLE:
             raise EstimateError(f"the circuit settles only at {settled * 1e9:.0f} ns ({cause}), too late for the {PILOT * 1e9:.0f} ns pilot run")
         period, found = pnoise.check_settled(pilot["time"], observed, first - SETTLE, PILOT)
+        steady = pilot["time"] >= first - SETTLE
+        offset = float(np.mean(pilot["xdut.vwell"][steady] - pilot["xdut.vloop"][steady]))
+        if abs(offset) > WELL_GUARD:
+            raise EstimateError(f"the wells sit {offset * 1e3:+.1f} mV from the loop output in the pilot run, so the well "
+                                f"level is not the loop's own")
+        print(f"pnoise: wells {offset * 1e3:+.2f} mV from the loop output", flush=True)
         lag = pnoise.quadrature_lag(pilot["time"], *observed.values(), first - SETTLE, PILOT)
         if not 60 <= lag <= 120:
             raise EstimateError(f"Q lags I by {lag:.0f} deg, so the cores did not lock in the I-leading mode")

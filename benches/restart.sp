@@ -17,18 +17,9 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd} 102n {vdd} 102.1n 0 202n 0 202.1n {vdd})
 * Stop 160 ns after the second edge, as in the start-up bench.
 tran 10p 362.1n
 
-* core Q released in the first start, off while EN is low, and released again
-meas tran q_release_first when v(xdut.enb_q)=0.8 fall=1
-meas tran q_off when v(xdut.enb_q)=0.8 rise=1
-meas tran q_release when v(xdut.enb_q)=0.8 fall=2
-let q_first_ns = (q_release_first - 2.05e-9)*1e9
-let q_off_ns = (q_off - 102.05e-9)*1e9
-let q_release_ns = (q_release - 202.05e-9)*1e9
-print q_first_ns q_off_ns q_release_ns
-
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.enb_q)
 echo "t_enable" > timing.txt
 echo "202.05e-9" >> timing.txt
 .endc

@@ -16,14 +16,9 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 * that the t90 measure needs.
 tran 10p 162.1n
 
-* release of core Q after EN
-meas tran q_release when v(xdut.enb_q)=0.8 fall=1
-let q_release_ns = (q_release - 2.05e-9)*1e9
-print q_release_ns
-
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+wrdata waves.txt v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.enb_q)
 echo "t_enable" > timing.txt
 echo "2.05e-9" >> timing.txt
 .endc

@@ -219,45 +219,83 @@ def level_drift(waves, name, start, stop, limit, slice_span=5e-9):
     return spread
 
 
-# start-up figure
+# start-up figures
 
-def startup_time(waves, enable_time, settle_span=60e-9, final_span=30e-9):
-    """Time from enable until both tanks stay above 90 % of their final amplitude with I leading Q."""
+# lag of Q behind I that counts as quadrature
+LAG_BAND_DEG = (84.0, 96.0)
+
+# share of its final amplitude from which core Q's lag is followed after the release
+LAG_FLOOR = 0.1
+
+
+def cycle_phasors(time, tank_i, tank_q, start, stop):
+    """End time and the fundamentals of I and Q over each whole cycle of I between start and stop."""
+    crossings = rising_crossings(time, tank_i)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    ends = crossings[1:]
+    phasors_i = np.array([fundamental(time, tank_i, begin, finish, 1) for begin, finish in zip(crossings[:-1], ends)])
+    phasors_q = np.array([fundamental(time, tank_q, begin, finish, 1) for begin, finish in zip(crossings[:-1], ends)])
+    return ends, phasors_i, phasors_q
+
+
+def release_time(waves, enable_time, name="xdut.enb_q"):
+    """First fall of core Q's header gate through half its level at enable, or None if it never falls."""
+    time = waves["time"]
+    gate = signal(waves, name)
+    level = 0.5 * float(np.interp(enable_time, time, gate))
+    falls = rising_crossings(time, -gate, -level)
+    falls = falls[falls > enable_time]
+    return float(falls[0]) if falls.size else None
+
+
+def startup_figures(waves, enable_time, release=None, settle_span=60e-9, final_span=30e-9):
+    """t90 from enable, and the least I-Q lag after core Q's release.
+
+    t90 is the end of the last cycle of I in which either tank is below 90 % of its final amplitude
+    or Q does not lag I by 84 to 96 deg. A run that has not settled by the last settle_span gives
+    the whole span after enable as a lower bound, with settled false. The least lag is taken from the
+    first cycle after the release in which tank Q has a tenth of its final amplitude.
+    """
     time = waves["time"]
     end = time[-1]
     if end - enable_time < settle_span + final_span:
         raise MeasureError("run too short for a settled final amplitude")
-    tanks = {"I": signal(waves, "xdut.ip") - signal(waves, "xdut.in"),
-             "Q": signal(waves, "xdut.qp") - signal(waves, "xdut.qn")}
+    tank_i = signal(waves, "xdut.ip") - signal(waves, "xdut.in")
+    tank_q = signal(waves, "xdut.qp") - signal(waves, "xdut.qn")
+    ends, phasors_i, phasors_q = cycle_phasors(time, tank_i, tank_q, enable_time, end)
+    late = ends >= end - settle_span
+    if np.count_nonzero(late) < 20:
+        raise MeasureError("tank I is not oscillating at the end of the run")
+    amplitude_i, amplitude_q = np.abs(phasors_i), np.abs(phasors_q)
+    lags = np.array([lag_deg(phasor_i, phasor_q) for phasor_i, phasor_q in zip(phasors_i, phasors_q)])
 
-    # check the final amplitude has settled
-    cycles = {}
-    for name, tank in tanks.items():
-        crossings, amplitudes = cycle_amplitudes(time, tank, enable_time, end, strict=False)
-        late = amplitudes[crossings[:-1] >= end - settle_span]
-        if len(late) < 20:
-            raise MeasureError(f"tank {name} is not oscillating at the end of the run")
-        quarter = len(late) // 4
-        drift = abs(late[-quarter:].mean() - late[:quarter].mean()) / late.mean()
+    # final amplitudes, and whether they still move
+    final_window = ends >= end - final_span
+    finals = (amplitude_i[final_window].mean(), amplitude_q[final_window].mean())
+    settled = True
+    for name, amplitude, final in (("I", amplitude_i, finals[0]), ("Q", amplitude_q, finals[1])):
+        tail = amplitude[late]
+        quarter = len(tail) // 4
+        drift = abs(tail[-quarter:].mean() - tail[:quarter].mean()) / final
         if drift > 0.01:
-            raise MeasureError(f"tank {name} amplitude still moves {100 * drift:.2f} % over the last {settle_span * 1e9:.0f} ns")
-        final = amplitudes[crossings[:-1] >= end - final_span].mean()
-        cycles[name] = (crossings, amplitudes, final)
+            print(f"tank {name} amplitude still moves {100 * drift:.2f} % over the last {settle_span * 1e9:.0f} ns")
+            settled = False
 
-    # find the last cycle that is low or in the wrong sense
-    settled_at = enable_time
-    for name, (crossings, amplitudes, final) in cycles.items():
-        for index in np.nonzero(amplitudes < 0.9 * final)[0]:
-            settled_at = max(settled_at, crossings[index + 1])
-    crossings_i = cycles["I"][0]
-    crossings_q = cycles["Q"][0]
-    for begin, finish in zip(crossings_i[:-1], crossings_i[1:]):
-        later = crossings_q[crossings_q > begin]
-        if len(later) == 0 or not 0.0 < (later[0] - begin) / (finish - begin) < 0.5:
-            settled_at = max(settled_at, finish)
+    # last cycle that is low or out of quadrature
+    bad = ((amplitude_i < 0.9 * finals[0]) | (amplitude_q < 0.9 * finals[1])
+           | (lags < LAG_BAND_DEG[0]) | (lags > LAG_BAND_DEG[1]))
+    settled_at = float(ends[bad][-1]) if bad.any() else enable_time
     if settled_at >= end - settle_span:
-        raise MeasureError(f"amplitude or I/Q sense not settled before the last {settle_span * 1e9:.0f} ns")
-    return (settled_at - enable_time) * 1e9
+        print(f"amplitude or quadrature not settled before the last {settle_span * 1e9:.0f} ns")
+        settled = False
+    figures = {"t90_ns": ((settled_at if settled else end) - enable_time) * 1e9, "settled": settled}
+
+    if release is not None:
+        followed = (ends > release) & (amplitude_q >= LAG_FLOOR * finals[1])
+        if followed.any():
+            first = int(np.argmax(followed))
+            figures["least_lag_deg"] = float(lags[first:].min())
+    return figures
 
 
 # bench entry
@@ -278,7 +316,18 @@ def main(argv):
             figures["vsw_fwd_v"] = junction_forward(waves, enable)
             figures["vmax_ox_v"] = oxide_maximum(waves, enable)
         else:
-            figures = {"t90_ns": startup_time(waves, enable)}
+            release = release_time(waves, enable)
+            figures = startup_figures(waves, enable, release)
+            settled = figures.pop("settled")
+            if not settled:
+                print("t90 not reached within the run: t90_ns is the run's span after enable, a lower bound")
+            if release is None:
+                print("core Q was never released, so there is no lag after the release")
+                figures["q_release_ns"] = (waves["time"][-1] - enable) * 1e9
+            else:
+                figures["q_release_ns"] = (release - enable) * 1e9
+                if "least_lag_deg" not in figures:
+                    print("tank Q never reached a tenth of its final amplitude after the release")
     except (MeasureError, KeyError) as error:
         print(f"waveform measure failed: {error}", file=sys.stderr)
         return 1

@@ -27,7 +27,7 @@ def write_waves(path, columns):
 def quadrature_set(time, lag_deg=90.0, gains=(1.0, 1.0, 1.0, 1.0), envelope=None):
     """Outputs and tanks with Q lagging I by lag_deg; gains scale ip, in, qp, qn."""
     omega = 2 * math.pi * FREQUENCY
-    lag = math.radians(lag_deg)
+    lag = np.radians(lag_deg)
     amplitude = np.ones_like(time) if envelope is None else envelope
     phases = (0.0, math.pi, -lag, math.pi - lag)
     columns = {"time": time}
@@ -85,33 +85,100 @@ def test_ripple_of_a_modulated_tank(time, tmp_path):
     assert clean["ripple_pct"] < 0.05
 
 
+def startup(columns, tmp_path, enable, release=None):
+    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
+    return waveform.startup_figures(waves, enable, release)
+
+
 def test_startup_time_of_a_known_envelope(tmp_path):
     print("envelope 1 - exp(-t/tau) from 5 ns reaches 90 % at tau ln 10")
-    time = np.arange(0.0, 260e-9, STEP)
+    time = np.arange(0.0, 200e-9, STEP)
     tau = 8e-9
     envelope = np.where(time > 5e-9, 1.0 - np.exp(-(time - 5e-9) / tau), 0.0)
-    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", quadrature_set(time, envelope=envelope)))
+    figures = startup(quadrature_set(time, envelope=envelope), tmp_path, 2e-9)
     expected = (5e-9 + tau * math.log(10.0) - 2e-9) * 1e9
-    assert waveform.startup_time(waves, 2e-9) == pytest.approx(expected, abs=0.5)
+    assert figures["settled"]
+    assert figures["t90_ns"] == pytest.approx(expected, abs=0.5)
 
 
 def test_startup_waits_for_the_sense(tmp_path):
     print("Q leading until 60 ns delays t90 to 60 ns")
-    time = np.arange(0.0, 260e-9, STEP)
-    wrong = quadrature_set(time, -90.0)
-    right = quadrature_set(time, 90.0)
-    columns = {name: np.where(time < 60e-9, wrong[name], right[name]) for name in wrong}
-    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
-    assert waveform.startup_time(waves, 0.0) == pytest.approx(60.0, abs=0.5)
+    time = np.arange(0.0, 200e-9, STEP)
+    lag = np.where(time < 60e-9, -90.0, 90.0)
+    figures = startup(quadrature_set(time, lag), tmp_path, 0.0)
+    assert figures["t90_ns"] == pytest.approx(60.0, abs=0.5)
+
+
+def test_startup_counts_a_cycle_slip(tmp_path):
+    print("a slip through antiphase from 40 to 70 ns ends t90 at 70 ns and reads a negative least lag")
+    time = np.arange(0.0, 200e-9, STEP)
+    slipping = (time > 40e-9) & (time < 70e-9)
+    lag = 90.0 - 360.0 * np.clip((time - 40e-9) / 30e-9, 0.0, 1.0) * slipping
+    figures = startup(quadrature_set(time, lag), tmp_path, 2e-9, release=20e-9)
+    assert figures["settled"]
+    assert figures["t90_ns"] == pytest.approx(70.0 - 2.0, abs=0.6)
+    assert figures["least_lag_deg"] < -170.0
+    figures = startup(quadrature_set(time, 90.0), tmp_path, 2e-9, release=20e-9)
+    assert figures["least_lag_deg"] == pytest.approx(90.0, abs=0.05)
+
+
+def test_startup_off_quadrature_is_not_settled(tmp_path):
+    print("a pair locked at 141 deg never settles, and t90 reads the whole run")
+    time = np.arange(0.0, 200e-9, STEP)
+    figures = startup(quadrature_set(time, 141.0), tmp_path, 2e-9, release=20e-9)
+    assert not figures["settled"]
+    assert figures["t90_ns"] == pytest.approx(200.0 - 2.0, abs=0.1)
+    assert figures["least_lag_deg"] == pytest.approx(141.0, abs=0.05)
+    figures = startup(quadrature_set(time, 93.0), tmp_path, 2e-9, release=20e-9)
+    assert figures["settled"]
+    assert figures["t90_ns"] < 1.0
+
+
+def test_startup_follows_the_lag_only_once_q_has_grown(tmp_path):
+    print("Q at noise level after the release does not set the least lag")
+    time = np.arange(0.0, 200e-9, STEP)
+    columns = quadrature_set(time, 90.0)
+    growth = np.clip((time - 30e-9) / 20e-9, 0.0, 1.0)
+    rng = np.random.default_rng(7)
+    for node, sign in (("xdut.qp", 1.0), ("xdut.qn", -1.0)):
+        columns[node] = 0.85 + (columns[node] - 0.85) * growth + sign * 1e-3 * rng.standard_normal(time.size)
+    figures = startup(columns, tmp_path, 2e-9, release=25e-9)
+    assert figures["least_lag_deg"] > 80.0
 
 
 def test_startup_fails_when_still_moving(tmp_path):
-    print("an amplitude still rising over the settling span must fail")
-    time = np.arange(0.0, 260e-9, STEP)
-    envelope = 0.5 + time / 520e-9
-    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", quadrature_set(time, envelope=envelope)))
-    with pytest.raises(MeasureError):
-        waveform.startup_time(waves, 2e-9)
+    print("an amplitude still rising over the settling span gives the run's span, not settled")
+    time = np.arange(0.0, 200e-9, STEP)
+    envelope = 0.5 + time / 400e-9
+    figures = startup(quadrature_set(time, envelope=envelope), tmp_path, 2e-9)
+    assert not figures["settled"]
+    assert figures["t90_ns"] == pytest.approx(198.0, abs=0.1)
+
+
+def test_release_time_of_the_header_gate(tmp_path):
+    print("the header gate falling at 50 ns reads 50 ns; one that never falls reads None")
+    time = np.arange(0.0, 100e-9, STEP)
+    columns = {"time": time, "xdut.enb_q": np.where(time < 50e-9, 1.8, 0.0)}
+    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
+    assert waveform.release_time(waves, 2e-9) == pytest.approx(50e-9, abs=STEP)
+    columns["xdut.enb_q"] = np.full_like(time, 1.8)
+    waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
+    assert waveform.release_time(waves, 2e-9) is None
+
+
+def test_startup_entry_prints_the_figures(tmp_path, monkeypatch, capsys):
+    print("the start-up post step prints t90, the release and the least lag")
+    time = np.arange(0.0, 200e-9, STEP)
+    columns = quadrature_set(time, 90.0)
+    columns["xdut.enb_q"] = np.where(time < 30e-9, 1.8, 0.0)
+    write_waves(tmp_path / "waves.txt", columns)
+    (tmp_path / "timing.txt").write_text("t_enable\n2e-9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waveform.main(["waveform", "startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["q_release_ns"]) == pytest.approx(28.0, abs=0.01)
+    assert float(printed["least_lag_deg"]) == pytest.approx(90.0, abs=0.05)
+    assert float(printed["t90_ns"]) < 1.0
 
 
 def test_junction_and_oxide(tmp_path):
