@@ -16,7 +16,7 @@ The first whole-circuit run (function at tt) oscillated at 2.79 GHz with a 5 nH 
 Band-bank switch oxide
 ----------------------
 
-The first band bank pulled its off bottom plates to VDD. An off bottom plate follows the tank swing almost fully, since only the switch junction loads it, so at ff_hot it would swing to about 2.9 V against a grounded gate. The off bottoms are now held at a mid-rail divider (two 200 kOhm res_high_po, 4.5 uA a bank). The divider draws current with EN low, which the function bench does not see; it is the 9 uA that bias_startup reads with EN low.
+The first band bank pulled its off bottom plates to VDD. An off bottom plate follows the tank swing almost fully, since only the switch junction loads it, so at ff_hot it would swing to about 2.9 V against a grounded gate. The off bottoms are now held at a mid-rail divider (two 200 kOhm res_high_po, 4.5 uA a bank). The divider draws 4.5 uA a bank with EN low, which no bench prints: the function bench reads the supply only after EN, and bias_startup reads the bias's own supply.
 
 Oxide measure counted the well
 ------------------------------
@@ -31,7 +31,7 @@ The first start-up measure failed at ss_cold because the noise-driven tank cross
 Bias loop gain and noise
 ------------------------
 
-The first bias comparison node had too little resistance, so the loop gain was about 1.6; cascodes on both sides of the node raised it to 26 dB. A single narrow finger in the 20:1 clamp mirror mirrored up to 1.6 times off because of its narrow-width effect, and 2 um fingers fixed it. A Vgs/R clamp reference deadlocked its kicker at ss_cold and was replaced by a CTAT current fed forward from the constant-gm reference. The start-up node floated high during a supply ramp, so the kick never fired; a MIM from EN now lifts it. The VWELL noise at 1 MHz is 1.6 uV per root Hz at tt (bias_loop), far above the 50 nV budget. Most of it is the 1.3 uA reference copied through the target mirror. This is open.
+The first bias comparison node had too little resistance, so the loop gain was about 1.6; cascodes on both sides of the node raised it to 26 dB. A single narrow finger in the 20:1 clamp mirror mirrored up to 1.6 times off because of its narrow-width effect, and 2 um fingers fixed it. A Vgs/R clamp reference deadlocked its kicker at ss_cold and was replaced by a CTAT current fed forward from the constant-gm reference. The start-up node floated high during a supply ramp, so the kick never fired; a MIM from EN now lifts it. The VWELL noise at 1 MHz was then 1.6 uV per root Hz at tt (bias_loop), far above the 50 nV budget, most of it the 1.3 uA reference copied through the target mirror. The gate filter of the separate well stage later brought the filtered level to 10.6 nV at tt (see "Well current through the filter" and "Well level noise at ss_cold").
 
 Model missed the free-running core
 ----------------------------------
@@ -41,7 +41,7 @@ The first model drove qvco_core's tank ports with sines and read each block's ca
 No start at ss_cold
 -------------------
 
-With the bias in place, the startup bench at ss_cold does not oscillate within 250 ns. One core on ideal supplies at ss_cold starts within 60 ns with 0.2 V of forward well bias and not at all with none. The bias holds VWELL at VDD until its reference is ready and then settles slowly: in bias_startup at ss_cold the forward bias stays near 0 V until about 130 ns and reaches 0.37 V only at 300 ns, against a final 0.42 V at 478 ns. Either the bias must reach 0.2 V of forward bias within a few tens of nanoseconds at ss_cold, or the core must start with none. This is open.
+With the bias in place, the startup bench at ss_cold does not oscillate within 250 ns. One core on ideal supplies at ss_cold starts within 60 ns with 0.2 V of forward well bias and not at all with none. The bias holds VWELL at VDD until its reference is ready and then settles slowly: in bias_startup at ss_cold the forward bias stays near 0 V until about 130 ns and reaches 0.37 V only at 300 ns, against a final 0.42 V at 478 ns. Either the bias must reach 0.2 V of forward bias within a few tens of nanoseconds at ss_cold, or the core must start with none. The faster reference start and the clamp's anti-windup later brought the nominal start at ss_cold to about 80 ns (see "Reference start in the whole circuit" and "Loop wind-up after enable"); the start over mismatch is the subject of "No start in three mismatch samples at ss_cold".
 
 Q leading at ff_hot
 -------------------

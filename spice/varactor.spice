@@ -13,7 +13,7 @@ XMP VTUNE GP VTUNE VTUNE sky130_fd_pr__pfet_01v8 L=0.5 W=440 nf=88 ad=63.8 as=65
 XMN VTUNE GN VTUNE VTUNE sky130_fd_pr__pfet_01v8 L=0.5 W=440 nf=88 ad=63.8 as=65.25 pd=465.52 ps=476.1
 
 * gate bias to VSS
-* 5 kOhm puts the resistor noise pole near 14 MHz, where the noise it adds at 1 MHz is near its least without loading the tank
+* 5 kOhm keeps the gate's bias pole near 14 MHz without loading the tank; its full 4kTR reaches the gate at 1 MHz and moves the frequency
 XRP GP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4.1
 XRN GN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4.1
 
