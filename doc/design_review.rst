@@ -25,7 +25,7 @@ The plan was reviewed once before design work, as three independent readings tha
    * - R3
      - The drain-well and gate-well capacitances cancel, so the coupling has almost no phase, and the noise seed decides the sense.
      - risks rows
-     - Core I starts before core Q, and the coupling path has a designed phase. The built design lags each well signal about 50 deg with a series resistor; with the resistor left out the cores lock 20 to 60 deg away from quadrature.
+     - Core I starts before core Q, and the coupling path has a designed phase. Each well is driven through a MIM and two RC sections that lag it 77 to 126 deg behind its driving tank node, which leaves 29 to 145 deg of net lag after the PMOS's own triode lead; with no lag in the path the cores lock 20 to 60 deg away from quadrature.
      - startup at ss_cold over 10 samples; wrong_sense at ss_cold and ff_hot, codes 0 and 15, VTUNE 0.3 and 1.5 V; the planted fault uncrossed_q_wells.
    * - R4
      - The varactors tune downward, so a margin taken from f(VTUNE high) fails for every code that covers the band.
@@ -75,7 +75,7 @@ Revision 2 of the plan followed the first whole-circuit landing, and one indepen
    * - R10
      - A filter slow enough to cut 1.6 uV to 15 nV at 1 MHz, released while the loop still moves, traps up to 0.1 V of well level that drains for about 80 us. Bypassed, its capacitor puts a pole inside the loop.
      - blocks rows
-     - The bypass opens on a timer after the loop has settled. The filter sits on the gate of a separate well stage that copies the loop's current, so neither its capacitor nor the wells load the loop, and the wells' DC current never flows through the filter resistor (change C4). The release moves the wells 0.2 to 2.3 mV (bias_startup); the loop settles in 78 ns at tt, against 60 ns, which signoff/pending lists.
+     - The bypass opens on a timer after the loop has settled. The filter sits on the gate of a separate well stage that copies the loop's current, so neither its capacitor nor the wells load the loop, and the wells' DC current never flows through the filter resistor (change C4). The anti-windup (change C7) brought the loop's settling within 60 ns at every corner.
      - bias_loop prints the margin in both filter states; bias_startup prints release_error_mv at every corner; function fails if VWELL moves more than 5 mV in its window.
    * - R11
      - One RC section passes at most 1/(w R C_well) of its drive, so a larger series resistor for more lag cuts the coupling by about 30 %.
