@@ -227,6 +227,9 @@ LAG_BAND_DEG = (84.0, 96.0)
 # share of its final amplitude from which core Q's lag is followed after the release
 LAG_FLOOR = 0.1
 
+# amplitudes, as shares of the final one, between which core I's growth rate is taken
+GROWTH_SPAN = (0.01, 0.3)
+
 
 def cycle_phasors(time, tank_i, tank_q, start, stop):
     """End time and the fundamentals of I and Q over each whole cycle of I between start and stop."""
@@ -246,6 +249,23 @@ def release_time(waves, enable_time, name="xdut.enb_q"):
     falls = rising_crossings(time, -gate, -level)
     falls = falls[falls > enable_time]
     return float(falls[0]) if falls.size else None
+
+
+def growth_rate(ends, amplitudes, final, span=GROWTH_SPAN):
+    """Mean exponential growth rate, per ns, of a tank between span[0] and span[1] of its final amplitude.
+
+    Each bound is taken at the last cycle below it before the amplitude first reaches span[1], so a
+    noise cycle early in the run does not shorten the span.
+    """
+    top = np.nonzero(amplitudes >= span[1] * final)[0]
+    if top.size == 0:
+        raise MeasureError("the tank never reaches its growth span")
+    high = int(top[0])
+    below = np.nonzero(amplitudes[:high] < span[0] * final)[0]
+    if below.size == 0:
+        raise MeasureError("the tank starts above the bottom of its growth span")
+    low = int(below[-1])
+    return float(np.log(amplitudes[high] / amplitudes[low]) / ((ends[high] - ends[low]) * 1e9))
 
 
 def startup_figures(waves, enable_time, release=None, settle_span=60e-9, final_span=30e-9):
@@ -289,6 +309,10 @@ def startup_figures(waves, enable_time, release=None, settle_span=60e-9, final_s
         print(f"amplitude or quadrature not settled before the last {settle_span * 1e9:.0f} ns")
         settled = False
     figures = {"t90_ns": ((settled_at if settled else end) - enable_time) * 1e9, "settled": settled}
+    try:
+        figures["growth_per_ns"] = growth_rate(ends, amplitude_i, finals[0])
+    except MeasureError as error:
+        print(f"no growth rate of tank I: {error}")
 
     if release is not None:
         followed = (ends > release) & (amplitude_q >= LAG_FLOOR * finals[1])

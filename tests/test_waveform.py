@@ -101,6 +101,24 @@ def test_startup_time_of_a_known_envelope(tmp_path):
     assert figures["t90_ns"] == pytest.approx(expected, abs=0.5)
 
 
+def test_growth_rate_of_an_exponential(tmp_path):
+    print("an envelope growing 0.4 per ns reads 0.4 per ns, and twice as fast reads 0.8")
+    time = np.arange(0.0, 200e-9, STEP)
+    for rate in (0.4e9, 0.8e9):
+        envelope = np.minimum(1e-4 * np.exp(rate * time), 1.0)
+        figures = startup(quadrature_set(time, envelope=envelope), tmp_path, 0.0)
+        assert figures["growth_per_ns"] == pytest.approx(rate * 1e-9, rel=0.05)
+
+
+def test_growth_rate_needs_its_span():
+    print("a tank already above the span's bottom, or never at its top, fails")
+    ends = np.arange(1.0, 11.0) * 1e-9
+    with pytest.raises(MeasureError):
+        waveform.growth_rate(ends, np.full(10, 0.5), 1.0)
+    with pytest.raises(MeasureError):
+        waveform.growth_rate(ends, np.full(10, 0.001), 1.0)
+
+
 def test_startup_waits_for_the_sense(tmp_path):
     print("Q leading until 60 ns delays t90 to 60 ns")
     time = np.arange(0.0, 200e-9, STEP)
