@@ -162,3 +162,98 @@ These changes were made during design, after the round above. They have not had 
      - blocks a rule (well-level noise)
      - The sinks and their driver XMDW are twice as long (L 8), and the release timer is longer to let the slower well stage settle.
      - bias_loop prints vwell_noise_nv at tt in the sign-off run (ss_cold and ff_hot in scratch runs), read against 15 nV; bias_startup prints release_error_mv at every corner, read against 2 mV; pnoise prints the share of VWELL.
+
+Third round
+-----------
+
+Revision 3 of the plan followed the landing that closed the sense and the well level on the schematic. Its findings R15 to R24 came from runs of the landed schematic (single benches at the three corners, points off the grid, a second mismatch draw, forced well levels, one device shifted at a time, an FM check of the phase-noise estimate) and from a reading of every netlist and bench. One independent reading of revision 3 as first written then worked cases through it by hand and added R25 to R29, and R30 came from the runs that checked R25. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R15
+     - t90 took any lag between 0 and 180 deg as the right sense, so at ss_cold it read 81.6 ns while Q reached 84 to 96 deg only at 122.6 ns, after passing -174 deg.
+     - blocks a row
+     - t90 ends only when both tanks stay above 90 % of their final amplitude and Q lags I by 84 to 96 deg on every later cycle of I, each cycle's lag taken from the two fundamentals over that cycle.
+     - startup_time and restart_time; tests/test_waveform.py (a cycle slip, a pair locked at 141 deg).
+   * - R16
+     - Core Q is released from another DC state than core I's, runs 20 to 38 MHz above it for about 30 ns, and the pair passes through antiphase in 9 of 12 runs.
+     - blocks a row
+     - Core Q released from core I's DC state, and the path that seeds it on the Q-leading side cut.
+     - startup_least_lag over 10 samples at ss_cold and restart_least_lag (least lag after the release above 0 deg).
+   * - R17
+     - At ss_cold the core does not grow at 0.02 V of forward bias, the start level spreads 0.115 V sigma over mismatch because it is a small difference of two currents, and the well stage arrives 40 to 72 ns after EN.
+     - blocks a row
+     - A clamp built from quantities that match to a few mV, and wells at their start level within 20 ns of EN.
+     - The bias mismatch rows at ss_cold and 85 C; bias_startup (t_start_ns); startup_growth and startup_time over 10 samples.
+   * - R18
+     - An off band-bank bottom reaches 2.49 V at the start and 2.03 V in steady state at ff_hot with its switch gate at 0 V, and the oxide row covered only the core and varactors.
+     - risks reliability
+     - Every device of every block held within 1.98 V, the start included.
+     - oxide_voltage over every block.
+   * - R19
+     - The phase-noise, trim and model decks start with EN high from the operating point, where the release timer has already run, so the filter is in and the wells are frozen about 11 mV from the loop's level at tt.
+     - risks rows
+     - Those decks hold the release timer at zero at the operating point (an initial condition, not a source), so the filter is bypassed at the start and released as after an EN edge; the phase-noise bench fails if the wells sit more than 5 mV from the loop output in its pilot run.
+     - pnoise, trim and model.
+   * - R20
+     - bias_startup switched the headers by ideal sources with an ideal kick, and bias_loop fed the switched rail from an ideal source, so the loop through core current and header drop was in no stability run.
+     - risks rows
+     - The real ctrl and headers in bias_startup, the real header in bias_loop at tt and ss_cold, at_clamp from the loop gain.
+     - bias_startup and bias_loop.
+   * - R21
+     - A function sample whose wells still move gave no figure, so the phase error was read on 25 of 30 samples, and the window opened later at 1.62 V than elsewhere.
+     - blocks a row
+     - One window at every supply; the lag printed in every sample, and the well drift a figure with its own row.
+     - phase_error over 30 samples; the well-drift row.
+   * - R22
+     - The phase-noise estimate cut the wells' read-out before their common-mode tail had decayed and left out the varactor gate resistors and VTUNE's source, about 4 dB in all.
+     - risks a row
+     - Every path counted and every tail let to decay, at the code that holds the band. This belongs to the estimator's completion and is not built yet.
+     - pnoise; listed in signoff/pending until then.
+   * - R23
+     - Each coupling-section resistor was 54 % head resistance, and the n-well's own resistance was in no netlist.
+     - risks a row
+     - Body-dominated coupling resistors, and the n-well resistance in the schematic as an estimate.
+     - coupling rows at every corner and both crossings, run with and without the estimate.
+   * - R24
+     - The wire and load estimates outside the core sat inside qvco_core and would vanish with it once drawn.
+     - risks rows
+     - Out-of-core estimates moved to barley_quad.spice, equal for both tanks.
+     - function on the extracted core, once drawn.
+   * - R25
+     - Core Q comes up near the net coupling phase, not at 90 deg, and the lock slot of 40 ns may be too short for the lock time constant.
+     - blocks a row
+     - The lock slot budgeted from m and the net phase measured at ss_cold, with the net lag centred near 90 deg there.
+     - The coupling bench prints m, the lock time constant and the lock range; startup_time.
+   * - R26
+     - Growing at 0.2 per ns from the thermal level, core I needs about 45 ns to half amplitude, and forced wells overstate the running core's growth.
+     - blocks a row
+     - At least 0.35 per ns at the low end of the start level, measured on the running core with its wells fed by the bias.
+     - startup_growth over 10 samples at ss_cold (growth from 1 % to 30 % of the final amplitude).
+   * - R27
+     - An off bank switch sees twice the bottom excursion from drain to source, so no bottom bias keeps a single nfet_01v8 within 1.98 V.
+     - blocks a row (the project's own)
+     - Two nfet_01v8 in series a unit, each twice as wide, with the off bottoms near 0.9 V.
+     - oxide_voltage over every block at ff_hot, start included; trim margins with the new bank step.
+   * - R28
+     - The clamp's spread in volts is about the same at 85 C as at -40 C, so its +3 sigma end would sit near 0.15 V of DC forward bias at 85 C against 0.08 V, and the junction row runs no samples.
+     - blocks a rule, risks a row
+     - Clamp sigma at most 0.017 V at 85 C and 0.04 V at -40 C, from quantities that match to a few mV.
+     - The bias mismatch rows over 20 samples at ss_cold and at 85 C.
+   * - R29
+     - At ss, 85 C, 1.62 V the net lag is 145 deg, and a well resistance like the one that added 14 to 22 deg at ff, -40 C would take it near 160 deg.
+     - risks a row
+     - The lag centred near 90 deg at ss_cold, and the bound met with and without the well-resistance estimate; the drawn wells get full tap rings.
+     - coupling_phase, coupling_phase_fast_cold and coupling_phase_slow_hot, with and without the estimate.
+   * - R30
+     - One coupling-section resistor one sigma high moves the lag 0.55 deg at tt, and eight of them give about the measured 1.6 deg sigma of phase error.
+     - blocks a row
+     - The coupling network sized for matching as well as lag and strength; the phase-error split by device group comes with the phase-error work.
+     - phase_error over 30 samples.
