@@ -9,6 +9,8 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .options klu
 
+.save all
+
 .save v(sup) i(vsup) v(vtune) v(ip_o) v(in_o) v(qp_o) v(qn_o)
 .save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vwell)
 .save v(xdut.vdds_i) v(xdut.xcore.vdds_q)
@@ -18,15 +20,15 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .control
 * run from enable into a 30 ns steady window
-* The window opens 108 ns after EN, after the start and the well level's settling. At 1.62 V the cores start
-* last (up to 90 ns) and the wells then take 60 ns to absorb their rectified current, so the window opens later.
-let supply = @vsup[dc]
-let t_open = 110e-9
-if supply < 1.7
-  let t_open = 160e-9
-end
+* One window at every supply. At 1.62 V the cores start last (up to 90 ns after EN) and the wells then
+* take about 60 ns to absorb their rectified current, so the window opens 158 ns after EN.
+let t_open = 160e-9
 let t_close = t_open + 30e-9
 tran 8p $&t_close
+
+* hand every node voltage to the oxide measure, which deletes the file once read
+set filetype=binary
+write nodes.raw
 
 * supply power and well level over the steady window
 meas tran isup avg i(vsup) from=$&t_open to=$&t_close

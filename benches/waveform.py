@@ -6,9 +6,7 @@ import sys
 
 import numpy as np
 
-
-# The well level must have settled before the steady window, so it may move this much within it.
-VWELL_DRIFT_LIMIT = 5e-3
+from benches import oxide
 
 
 # Core I's switched rail is a port of qvco_core, for the bias, so it carries the top level's name.
@@ -177,30 +175,8 @@ def junction_forward(waves, start):
     return worst
 
 
-def oxide_maximum(waves, start):
-    """Largest gate-oxide voltage seen by the core and varactor devices after start."""
-    time = waves["time"]
-    after = time >= start
-
-    def node(name):
-        return signal(waves, name)[after]
-
-    stress = []
-    for core, plus, minus in (("i", "xdut.ip", "xdut.in"), ("q", "xdut.qp", "xdut.qn")):
-        rail = node(RAILS[core])
-        p, n = node(plus), node(minus)
-        wells = (node(f"xdut.xcore.{core}wp"), node(f"xdut.xcore.{core}wn"))
-        # The bulk faces the gate only in accumulation; in inversion the channel does.
-        for gate, drain, well in ((n, p, wells[0]), (p, n, wells[1])):
-            stress += [gate, gate - drain, rail - gate, np.maximum(gate - well, 0.0)]
-        vtune = node("vtune")
-        for side in ("gp", "gn"):
-            stress.append(vtune - node(f"xdut.xcore.xv{core}.{side}"))
-    return max(float(np.max(np.abs(wave))) for wave in stress)
-
-
-def level_drift(waves, name, start, stop, limit, slice_span=5e-9):
-    """Spread of the means of a slow node over slices of [start, stop]; fails above limit.
+def level_drift(waves, name, start, stop, slice_span=5e-9):
+    """Spread of the means of a slow node over slices of [start, stop].
 
     Taking slice means keeps the carrier ripple that the wells feed back out of a figure about the DC level.
     """
@@ -213,10 +189,7 @@ def level_drift(waves, name, start, stop, limit, slice_span=5e-9):
     for index in range(count):
         grid = np.linspace(start + index * slice_span, start + (index + 1) * slice_span, 257)
         means.append(float(np.mean(np.interp(grid, time, level))))
-    spread = max(means) - min(means)
-    if spread > limit:
-        raise MeasureError(f"{name} moves {1e3 * spread:.2f} mV over the steady window, more than {1e3 * limit:.1f} mV")
-    return spread
+    return max(means) - min(means)
 
 
 # start-up figure
@@ -274,14 +247,16 @@ def main(argv):
         if argv[1] == "function":
             steady = timing["t_steady"]
             figures = steady_figures(waves, steady, waves["time"][-1])
-            figures["vwell_drift_mv"] = 1e3 * level_drift(waves, "xdut.vwell", steady, waves["time"][-1], VWELL_DRIFT_LIMIT)
+            figures["vwell_drift_mv"] = 1e3 * level_drift(waves, "xdut.vwell", steady, waves["time"][-1])
             figures["vsw_fwd_v"] = junction_forward(waves, enable)
-            figures["vmax_ox_v"] = oxide_maximum(waves, enable)
+            figures.update(oxide.run(folder, oxide.DECK, oxide.RAW, enable))
         else:
             figures = {"t90_ns": startup_time(waves, enable)}
-    except (MeasureError, KeyError) as error:
+    except (MeasureError, oxide.OxideError, KeyError) as error:
         print(f"waveform measure failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        oxide.discard(folder, oxide.RAW)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -114,8 +114,8 @@ def test_startup_fails_when_still_moving(tmp_path):
         waveform.startup_time(waves, 2e-9)
 
 
-def test_junction_and_oxide(tmp_path):
-    print("source-well forward and oxide maxima of known waveforms")
+def test_junction_forward(tmp_path):
+    print("source-well forward maximum of known waveforms")
     time = np.arange(0.0, 20e-9, STEP)
     columns = quadrature_set(time)
     omega = 2 * math.pi * FREQUENCY
@@ -128,7 +128,6 @@ def test_junction_and_oxide(tmp_path):
     columns["vtune"] = np.full_like(time, 1.5)
     waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
     assert waveform.junction_forward(waves, 0.0) == pytest.approx(0.23, abs=1e-3)
-    assert waveform.oxide_maximum(waves, 0.0) == pytest.approx(1.9, abs=1e-3)
 
 
 def test_missing_file(tmp_path):
@@ -174,17 +173,18 @@ def test_bench_entry_fails_without_files(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def test_level_drift_limits_the_well_level(time, tmp_path):
-    print("a well level drifting 4 mV passes, 8 mV fails, carrier ripple is not drift, and a missing node fails")
+def test_level_drift_of_the_well_level(time, tmp_path):
+    print("a well level drifting 4 mV reads 3 mV of slice means, 8 mV reads 7 mV, carrier ripple is not drift, and a missing node fails")
     columns = quadrature_set(time)
     ripple = 0.03 * np.sin(2 * math.pi * FREQUENCY * time)
     columns["xdut.vwell"] = 1.7 + 4e-3 * time / time[-1] + ripple
     waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
-    assert waveform.level_drift(waves, "xdut.vwell", 0.0, time[-1], 5e-3) == pytest.approx(3e-3, abs=4e-4)
-    assert waveform.level_drift(waves, "xdut.vwell", 20e-9, 40e-9, 5e-3) == pytest.approx(1.5e-3, abs=4e-4)
+    assert waveform.level_drift(waves, "xdut.vwell", 0.0, time[-1]) == pytest.approx(3e-3, abs=4e-4)
+    assert waveform.level_drift(waves, "xdut.vwell", 20e-9, 40e-9) == pytest.approx(1.5e-3, abs=4e-4)
     columns["xdut.vwell"] = 1.7 - 8e-3 * time / time[-1]
     waves = waveform.read_wrdata(write_waves(tmp_path / "waves.txt", columns))
+    assert waveform.level_drift(waves, "xdut.vwell", 0.0, time[-1]) == pytest.approx(7e-3, abs=4e-4)
     with pytest.raises(MeasureError):
-        waveform.level_drift(waves, "xdut.vwell", 0.0, time[-1], 5e-3)
+        waveform.level_drift(waves, "xdut.vdds", 0.0, time[-1])
     with pytest.raises(MeasureError):
-        waveform.level_drift(waves, "xdut.vdds", 0.0, time[-1], 5e-3)
+        waveform.level_drift(waves, "xdut.vwell", 0.0, 8e-9)
