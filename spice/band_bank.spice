@@ -37,7 +37,8 @@ XC3N8 N X3N sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
 
 * switches between the unit bottoms
 * Two in series, so that each off device sees one bottom's excursion from drain to source, not both. Each is
-* twice the 5 um a unit that keeps the unit's Q above 50 at 2.44 GHz; drains on the bottoms, which carry fewer diffusion strips.
+* 10 um a unit, twice a single switch's width, so the pair keeps its on-resistance. Drains face the bottoms,
+* because they carry fewer diffusion strips.
 XS0P X0P D0 X0M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 XS0N X0N D0 X0M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 XS1P X1P D1 X1M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
