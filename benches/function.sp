@@ -9,8 +9,6 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .options klu
 
-.save all
-
 .save v(sup) i(vsup) v(vtune) v(ip_o) v(in_o) v(qp_o) v(qn_o)
 .save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vwell)
 .save v(xdut.vdds_i) v(xdut.xcore.vdds_q)
@@ -25,10 +23,6 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 let t_open = 160e-9
 let t_close = t_open + 30e-9
 tran 8p $&t_close
-
-* hand every node voltage to the oxide measure, which deletes the file once read
-set filetype=binary
-write nodes.raw
 
 * supply power and well level over the steady window
 meas tran isup avg i(vsup) from=$&t_open to=$&t_close

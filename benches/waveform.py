@@ -298,21 +298,23 @@ def startup_figures(waves, enable_time, release=None, settle_span=60e-9, final_s
 # bench entry
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("function", "startup"):
-        print("usage: python3 -m benches.waveform function|startup", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("function", "startup", "stress"):
+        print("usage: python3 -m benches.waveform function|startup|stress", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        waves = read_wrdata(os.path.join(folder, "waves.txt"))
         timing = read_timing(os.path.join(folder, "timing.txt"))
         enable = timing["t_enable"]
-        if argv[1] == "function":
+        if argv[1] == "stress":
+            figures = oxide.run(folder, oxide.DECK, oxide.RAW, enable)
+        elif argv[1] == "function":
+            waves = read_wrdata(os.path.join(folder, "waves.txt"))
             steady = timing["t_steady"]
             figures = steady_figures(waves, steady, waves["time"][-1])
             figures["vwell_drift_mv"] = 1e3 * level_drift(waves, "xdut.vwell", steady, waves["time"][-1])
             figures["vsw_fwd_v"] = junction_forward(waves, enable)
-            figures.update(oxide.run(folder, oxide.DECK, oxide.RAW, enable))
         else:
+            waves = read_wrdata(os.path.join(folder, "waves.txt"))
             release = release_time(waves, enable)
             figures = startup_figures(waves, enable, release)
             settled = figures.pop("settled")
