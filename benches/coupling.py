@@ -1,5 +1,7 @@
 """Well coupling phase and swing"""
 
+import math
+
 import numpy as np
 
 from benches import waveform
@@ -110,3 +112,54 @@ def coupling_phase(time, drive, well_p, well_n, currents, first, last, cycles, s
         "common_ua": common,
         "well_share": abs(well_phasor) / abs(drive_phasor),
     }
+
+
+
+def feeding_current(time, tank, core, first, last, cycles):
+    """The pair's current into its tank in phase with the tank voltage, and the tank voltage's amplitude."""
+    if any(len(array) != len(time) for array in (tank, core)):
+        raise MeasureError("tank waveforms differ in length")
+    if not all(np.all(np.isfinite(array)) for array in (tank, core)):
+        raise MeasureError("tank waveforms hold non-finite values")
+    tank_phasor = waveform.fundamental(time, tank, first, last, cycles)
+    if abs(tank_phasor) <= 0.0:
+        raise MeasureError("the tank has no fundamental")
+    core_phasor = waveform.fundamental(time, core, first, last, cycles)
+    feeding = float(np.real(core_phasor * np.conj(tank_phasor))) / abs(tank_phasor)
+    if feeding <= 0.0:
+        raise MeasureError("the pair's current does not feed its tank")
+    return feeding, abs(tank_phasor)
+
+
+def tank_quality(amplitude, feeding, frequency, inductance):
+    """Loaded tank Q: in steady state the feeding current carries exactly the tank's loss, so Rp = V / I."""
+    if not all(np.isfinite(value) and value > 0.0 for value in (amplitude, feeding, frequency, inductance)):
+        raise MeasureError("no tank amplitude, feeding current, frequency or inductance")
+    return amplitude / feeding / (2.0 * math.pi * frequency * inductance)
+
+
+def lock_figures(lag_deg, detuned_lag_deg, frequency, detuned_frequency, net_phase_deg, quality):
+    """Lock time constant, lock range and coupling ratio, from a run with tank I detuned low.
+
+    Slowing tank I by a relative step eps moves the pair's frequency down by eps / 2 and turns Q's
+    lag behind I down by x = eps w0 tau, where tau is the time constant of the I-Q phase difference.
+    The lock range, as a fraction of the frequency, is then eps / x, and the coupling ratio is
+    m = 2 Q / (w0 tau sin phi) with the loaded tank Q and the net coupling phase phi.
+    """
+    values = (lag_deg, detuned_lag_deg, frequency, detuned_frequency, net_phase_deg, quality)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a lock input is not finite")
+    if frequency <= 0.0 or quality <= 0.0:
+        raise MeasureError("no frequency or no tank Q")
+    turn = math.radians(lag_deg - detuned_lag_deg)
+    step = 2.0 * (frequency - detuned_frequency) / frequency
+    if turn <= 0.0 or step <= 0.0:
+        raise MeasureError(f"the detuned tank moved the lag {-math.degrees(turn):+.4f} deg and the frequency "
+                           f"{-step / 2.0:+.3g}: it must slow the pair and pull Q's lag down")
+    sine = math.sin(math.radians(net_phase_deg))
+    if sine <= 0.0:
+        raise MeasureError(f"net phase {net_phase_deg:.2f} deg favours Q leading")
+    omega = 2.0 * math.pi * frequency
+    tau = turn / (step * omega)
+    return {"tau_lock_s": tau, "lock_range": step / turn, "detune": step,
+            "ratio": 2.0 * quality / (omega * tau * sine)}

@@ -16,6 +16,9 @@ SETTLED = 24e-9
 REPLAY_CYCLES = 8
 REPLAY_STEP = 1e-12
 
+# capacitance added to each node of tank I for the lock figures, about 6 % of the lock range at tt
+DETUNE = 2e-15
+
 SENSE_STOP = 150e-9
 SENSE_START = 2e-9
 SENSE_WINDOW = 5e-9
@@ -28,10 +31,14 @@ FORWARD = {"tt": 0.10, "ss": 0.30, "ff": 0.0, "sf": 0.10, "fs": 0.10}
 FORWARD_HOT = 0.08
 HEADER_DROP = 0.02
 
-RECORD_NODES = ("ip", "in", "qp", "qn", "vdds_i", "xc.vdds_q", "xc.iwp", "xc.iwn", "xc.qwp", "xc.qwn")
+# differential tank inductance of ind_q10, for the tank Q and the cross-check of the detune
+INDUCTANCE = 6.2e-9
+
+RECORD_NODES = ("ip", "in", "qp", "qn", "vdds_i", "xc.vdds_q", "xc.ibp", "xc.ibn", "xc.qbp", "xc.qbn")
 SENSE_NODES = ("ip", "in", "qp", "qn")
 
-# qvco_core on its two inductors, wells from a DC level through the bias's output resistance
+# qvco_core on its two inductors and the top level's route estimates, wells from a DC level through the
+# bias's output resistance
 CORE_DECK = """Barley-Quad coupled cores, code {code}, VTUNE {vtune} V, {leading} kicked first
 {header}
 {cells}
@@ -48,6 +55,11 @@ REQ ENBS ENB_Q 1k
 XC VDD 0 ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
+CRIP IP 0 20f
+CRIN IN 0 20f
+CRQP QP 0 20f
+CRQN QN 0 20f
+{detune}
 IKI IN IP PULSE(0 2m {kick_i} 20p 20p 80p 1)
 IKQ QN QP PULSE(0 2m {kick_q} 20p 20p 80p 1)
 .save {vectors}
@@ -79,8 +91,8 @@ wrdata replay.txt {vectors}
 
 # each core's nodes, and the tank nodes that drive its P-side and N-side wells
 CORES = {
-    "i": {"rail": "vdds_i", "p": "ip", "n": "in", "wells": ("xc.iwp", "xc.iwn"), "drive": ("qp", "qn")},
-    "q": {"rail": "xc.vdds_q", "p": "qp", "n": "qn", "wells": ("xc.qwp", "xc.qwn"), "drive": ("in", "ip")},
+    "i": {"rail": "vdds_i", "p": "ip", "n": "in", "wells": ("xc.ibp", "xc.ibn"), "drive": ("qp", "qn")},
+    "q": {"rail": "xc.vdds_q", "p": "qp", "n": "qn", "wells": ("xc.qbp", "xc.qbn"), "drive": ("in", "ip")},
 }
 
 
@@ -93,13 +105,14 @@ def forward_bias(process, temperature):
     return min(level, FORWARD_HOT) if temperature >= 85 else level
 
 
-def core_deck(header, cells, code, vtune, drop, stop, step, leading, nodes):
+def core_deck(header, cells, code, vtune, drop, stop, step, leading, nodes, detune=0.0):
     """qvco_core on its inductors, the leading core kicked 100 ps (about a quarter period) first."""
+    extra = f"CDIP IP 0 {detune:.4g}\nCDIN IN 0 {detune:.4g}" if detune > 0.0 else ""
     bits = "\n".join(f"VD{bit} DS{bit} 0 {{vdd*{(code >> bit) & 1}}}\nRD{bit} DS{bit} D{bit} 1k" for bit in range(4))
     kicks = ("0.2n", "0.3n") if leading == "I" else ("0.3n", "0.2n")
     return CORE_DECK.format(header=header, cells=cells, code=code, vtune=vtune, bits=bits, drop=f"{drop:.4f}",
                             stop=f"{stop:.4g}", step=f"{step:.4g}", leading=leading, kick_i=kicks[0], kick_q=kicks[1],
-                            vectors=" ".join(f"v({node})" for node in nodes))
+                            detune=extra, vectors=" ".join(f"v({node})" for node in nodes))
 
 
 def tank_lag(waves, start, stop):
@@ -177,17 +190,22 @@ def replay_core(block, header, cells, waves, core):
     figures["well_swing_v"] = max(swing[0] for swing in swings)
     figures["well_h1_v"] = max(swing[1] for swing in swings)
     figures["well_h2_v"] = max(swing[2] for swing in swings)
+    feeding, amplitude = coupling.feeding_current(replay_time, own_tank, currents["recorded"], start, stop, cycles)
+    figures["backgate_ratio"] = figures["selective_ua"] * 1e-6 / feeding
+    figures["tank_q"] = coupling.tank_quality(amplitude, feeding, cycles / (stop - start), INDUCTANCE)
     print(f"  core {core.upper()}: net {figures['net_phase_deg']:.2f} deg (network lag "
           f"{figures['network_lag_deg']:.2f}, channel lead {figures['channel_lead_deg']:.2f}), shift "
           f"{figures['shift_phase_deg']:.2f} deg; selective {figures['selective_ua']:.0f} uA, shift "
           f"{figures['shift_ua']:.0f} uA, mode-common {figures['common_ua']:.0f} uA; well share "
           f"{figures['well_share']:.3f}, swing {figures['well_swing_v']:.4f} V below its mean "
-          f"({figures['well_h1_v']:.4f} V at f, {figures['well_h2_v']:.4f} V at 2f)", flush=True)
+          f"({figures['well_h1_v']:.4f} V at f, {figures['well_h2_v']:.4f} V at 2f); tank Q "
+          f"{figures['tank_q']:.2f}, back-gate injection {figures['backgate_ratio']:.4f} of the feeding current",
+          flush=True)
     return figures
 
 
 def measure_point(folder, header, cells, code, vtune, drop):
-    """Record one band point with I kicked first and replay each core's pair."""
+    """Record one band point with I kicked first, replay each core's pair, and record it again with tank I detuned."""
     block = os.path.join(folder, f"record_{code}_{vtune}")
     spice.run(block, "record", core_deck(header, cells, code, vtune, drop, RECORD_STOP, RECORD_STEP, "I", RECORD_NODES))
     waves = waveform.read_wrdata(os.path.join(block, "record.txt"))
@@ -197,10 +215,31 @@ def measure_point(folder, header, cells, code, vtune, drop):
     iq, frequency, swing = tank_lag(waves, SETTLED, RECORD_STOP)
     after = time >= SETTLED
     rail = float(np.mean(waveform.signal(waves, "vdds_i")[after]))
-    well = float(np.mean(waveform.signal(waves, "xc.iwp")[after]))
+    well = float(np.mean(waveform.signal(waves, "xc.ibp")[after]))
     print(f"code {code}, VTUNE {vtune} V: {frequency / 1e9:.4f} GHz, Q lags I {iq:.2f} deg, tank {swing:.3f} V, "
           f"rail {rail:.4f} V, well forward {rail - well:.4f} V", flush=True)
-    return iq, [replay_core(block, header, cells, waves, core) for core in CORES]
+    figures = [replay_core(block, header, cells, waves, core) for core in CORES]
+
+    # slow tank I and read the turn of the lag
+    detuned_block = os.path.join(folder, f"detuned_{code}_{vtune}")
+    spice.run(detuned_block, "record", core_deck(header, cells, code, vtune, drop, RECORD_STOP, RECORD_STEP, "I",
+                                                 SENSE_NODES, detune=DETUNE))
+    detuned = waveform.read_wrdata(os.path.join(detuned_block, "record.txt"))
+    detuned_iq, detuned_frequency, _ = tank_lag(detuned, SETTLED, RECORD_STOP)
+    half = 0.5 * (SETTLED + RECORD_STOP)
+    drift = tank_lag(detuned, half, RECORD_STOP)[0] - tank_lag(detuned, SETTLED, half)[0]
+    quality = float(np.mean([item["tank_q"] for item in figures]))
+    net = float(np.mean([item["net_phase_deg"] for item in figures]))
+    lock = coupling.lock_figures(iq, detuned_iq, frequency, detuned_frequency, net, quality)
+    capacitance = 1.0 / ((2.0 * np.pi * frequency) ** 2 * INDUCTANCE)
+    print(f"  tank I {DETUNE * 1e15:g} fF a node slower: Q lags I {detuned_iq:.3f} deg ({detuned_iq - iq:+.3f} deg, "
+          f"{drift:+.3f} deg from the first half of the window to the second), {detuned_frequency / 1e9:.5f} GHz, "
+          f"detune {lock['detune'] * 1e6:.0f} ppm ({DETUNE / (4.0 * capacitance) * 1e6:.0f} ppm from the inductance); "
+          f"tau_lock {lock['tau_lock_s'] * 1e9:.2f} ns, lock range {lock['lock_range'] * 100:.2f} %, m {lock['ratio']:.4f} "
+          f"at tank Q {quality:.2f} and net phase {net:.1f} deg", flush=True)
+    for item in figures:
+        item.update(lock)
+    return iq, figures
 
 
 def phase_bench(folder, header, cells, drop):
@@ -220,6 +259,11 @@ def phase_bench(folder, header, cells, drop):
     print(f"well_h1_v = {min(item['well_h1_v'] for item in figures):.5f}")
     print(f"well_h2_v = {max(item['well_h2_v'] for item in figures):.5f}")
     print(f"record_iq_deg = {min(senses):.4f}")
+    print(f"coupling_ratio = {min(item['ratio'] for item in figures):.5f}")
+    print(f"backgate_ratio = {min(item['backgate_ratio'] for item in figures):.5f}")
+    print(f"tank_q = {min(item['tank_q'] for item in figures):.4f}")
+    print(f"tau_lock_ns = {max(item['tau_lock_s'] for item in figures) * 1e9:.4f}")
+    print(f"lock_range_pct = {min(item['lock_range'] for item in figures) * 100:.4f}")
 
 
 def sense_bench(folder, header, cells, drop):

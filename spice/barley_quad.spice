@@ -11,6 +11,14 @@ XBIAS VDD VSS EN VDDS_I VWELL VLOOP VLOOP bias
 * drawn core
 XCORE VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
 
+* route estimates
+* Wiring from the core's tank pins to the inductors, the buffers and the detector taps. They stay here
+* when the core's own loads give way to its extraction.
+CRIP IP VSS 20f
+CRIN IN VSS 20f
+CRQP QP VSS 20f
+CRQN QN VSS 20f
+
 * tank inductors
 XLI IP IN ind_q10
 XLQ QP QN ind_q10

@@ -19,12 +19,12 @@ XDQ3 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XDQ4 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 
 * core I
-XCI VDDS_I VSS IP IN IWP IWN lc_core
+XCI VDDS_I VSS IP IN IBP IBN lc_core
 XVI IP IN VTUNE VSS varactor
 XBI IP IN D0 D1 D2 D3 VDD VSS band_bank
 
 * core Q
-XCQ VDDS_Q VSS QP QN QWP QWN lc_core
+XCQ VDDS_Q VSS QP QN QBP QBN lc_core
 XVQ QP QN VTUNE VSS varactor
 XBQ QP QN D0 D1 D2 D3 VDD VSS band_bank
 
@@ -39,21 +39,23 @@ XKI1 QP KI1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XKI2 QN KI2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XKQ1 IN KQ1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XKQ2 IP KQ2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-* 760 Ohm a section, most of it the end resistance of the res_high_po
-XRKI1 KI1 LI1 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
-XRKI2 KI2 LI2 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
-XRKQ1 KQ1 LQ1 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
-XRKQ2 KQ2 LQ2 VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+* 760 Ohm a section, 85 % of it body, so that value and match follow the poly and not the contacts
+* W 2.85 holds the head to 115 Ohm, and all eight resistors are one size so they can be drawn as one
+* interdigitated array.
+XRKI1 KI1 LI1 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
+XRKI2 KI2 LI2 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
+XRKQ1 KQ1 LQ1 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
+XRKQ2 KQ2 LQ2 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 * 34 fF centres the net lag near 90 deg between ff at -40 C and ss at 85 C, and wiring will add to it once drawn
 XKSI1 LI1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XKSI2 LI2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XKSQ1 LQ1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XKSQ2 LQ2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * second section into the well
-XRKWI1 LI1 IWP VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
-XRKWI2 LI2 IWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
-XRKWQ1 LQ1 QWP VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
-XRKWQ2 LQ2 QWN VSS sky130_fd_pr__res_high_po W=0.69 L=0.5
+XRKWI1 LI1 IWP VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
+XRKWI2 LI2 IWN VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
+XRKWQ1 LQ1 QWP VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
+XRKWQ2 LQ2 QWN VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 
 * seed block
 * With core Q off, core I's swing would reach core Q's tank through its wells and the drain junctions of its
@@ -83,15 +85,19 @@ XRWI2 VWELL IWN VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 XRWQ1 VWELL QWP VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 XRWQ2 VWELL QWN VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 
-* estimated wiring and n-well junction loads
-* These stand in for the layout until the core is drawn and extracted.
-CWIP IP VSS 20f
-CWIN IN VSS 20f
-CWQP QP VSS 20f
-CWQN QN VSS 20f
-CJIWP IWP VSS 30f
-CJIWN IWN VSS 30f
-CJQWP QWP VSS 30f
-CJQWN QWN VSS 30f
+* n-well resistance, estimate
+* Each PMOS sits in a 6.2 by 13 um well inside a full tap ring, fed at the ring. Its body sees about
+* 0.028 squares of the kit's n-well sheet (47 Ohm at tt). The extraction carries no well resistance,
+* so this estimate stays in the schematic only.
+RNIP IWP IBP R={0.0278*sw_rnw} tc1=1.483e-3 tc2=7.824e-6
+RNIN IWN IBN R={0.0278*sw_rnw} tc1=1.483e-3 tc2=7.824e-6
+RNQP QWP QBP R={0.0278*sw_rnw} tc1=1.483e-3 tc2=7.824e-6
+RNQN QWN QBN R={0.0278*sw_rnw} tc1=1.483e-3 tc2=7.824e-6
+
+* n-well junction loads, estimate
+CJIWP IBP VSS 30f
+CJIWN IBN VSS 30f
+CJQWP QBP VSS 30f
+CJQWN QBN VSS 30f
 
 .ends qvco_core

@@ -170,3 +170,66 @@ def test_tank_lag_reads_the_sense():
     assert coupling_bench.tank_lag(waves, TIME[0], TIME[-1])[0] == pytest.approx(90.0, abs=0.05)
     waves["v(qp)"], waves["v(qn)"] = wave(0.5, 90.0), wave(-0.5, 90.0)
     assert coupling_bench.tank_lag(waves, TIME[0], TIME[-1])[0] == pytest.approx(-90.0, abs=0.05)
+
+
+
+def test_feeding_current_is_the_part_in_phase_with_the_tank():
+    print("a pair feeding 2 mA in phase and 1 mA in quadrature into a 1.5 V tank reads 2 mA")
+    feeding, amplitude = coupling.feeding_current(TIME, wave(1.5, 20.0), wave(2e-3, 20.0) + wave(1e-3, 110.0), *SPAN)
+    assert feeding == pytest.approx(2e-3, rel=1e-3)
+    assert amplitude == pytest.approx(1.5, rel=1e-3)
+
+
+def test_feeding_current_fails_on_a_pair_that_takes_power():
+    print("a pair current against its tank voltage, or a garbled current, fails")
+    with pytest.raises(MeasureError):
+        coupling.feeding_current(TIME, wave(1.5, 20.0), wave(-2e-3, 20.0), *SPAN)
+    core = wave(2e-3, 20.0)
+    core[5] = np.inf
+    with pytest.raises(MeasureError):
+        coupling.feeding_current(TIME, wave(1.5, 20.0), core, *SPAN)
+    with pytest.raises(MeasureError):
+        coupling.feeding_current(TIME, wave(1.5, 20.0)[:-1], wave(2e-3, 20.0), *SPAN)
+
+
+def test_tank_quality_known_answer():
+    print("1.5 V on 2 mA is 750 Ohm, which with 6.2 nH at 2.4 GHz is a Q of 8.02")
+    quality = coupling.tank_quality(1.5, 2e-3, FREQUENCY, 6.2e-9)
+    assert quality == pytest.approx(750.0 / (OMEGA * 6.2e-9), rel=1e-6)
+    assert 7.9 < quality < 8.1
+    with pytest.raises(MeasureError):
+        coupling.tank_quality(1.5, 0.0, FREQUENCY, 6.2e-9)
+    with pytest.raises(MeasureError):
+        coupling.tank_quality(float("nan"), 2e-3, FREQUENCY, 6.2e-9)
+
+
+def lock_case(tau, detune, lag=90.0):
+    """Lags and frequencies of a pair whose phase difference has time constant tau, tank I slowed by detune."""
+    turn = detune * OMEGA * tau
+    return lag, lag - math.degrees(turn), FREQUENCY, FREQUENCY * (1.0 - detune / 2.0)
+
+
+def test_lock_figures_known_answer():
+    print("a 740 ppm detune that turns the lag by 740e-6 w0 5 ns reads tau 5 ns and a 1.33 % lock range")
+    figures = coupling.lock_figures(*lock_case(5e-9, 740e-6), 90.0, 8.0)
+    assert figures["tau_lock_s"] == pytest.approx(5e-9, rel=1e-3)
+    assert figures["detune"] == pytest.approx(740e-6, rel=1e-3)
+    assert figures["lock_range"] == pytest.approx(1.0 / (OMEGA * 5e-9), rel=1e-3)
+    print("with a Q of 8 at 90 deg that is m = 16 / (w0 5 ns), 0.212")
+    assert figures["ratio"] == pytest.approx(16.0 / (OMEGA * 5e-9), rel=1e-3)
+    print("and at 30 deg of net phase m doubles")
+    weak = coupling.lock_figures(*lock_case(5e-9, 740e-6), 30.0, 8.0)
+    assert weak["ratio"] == pytest.approx(2.0 * figures["ratio"], rel=1e-3)
+
+
+def test_lock_figures_fail_on_the_wrong_turn():
+    print("a detune that raises the lag or the frequency, a Q-leading phase or a missing figure fails")
+    lag, detuned_lag, frequency, detuned_frequency = lock_case(5e-9, 740e-6)
+    with pytest.raises(MeasureError):
+        coupling.lock_figures(detuned_lag, lag, frequency, detuned_frequency, 90.0, 8.0)
+    with pytest.raises(MeasureError):
+        coupling.lock_figures(lag, detuned_lag, detuned_frequency, frequency, 90.0, 8.0)
+    with pytest.raises(MeasureError):
+        coupling.lock_figures(lag, detuned_lag, frequency, detuned_frequency, -90.0, 8.0)
+    with pytest.raises(MeasureError):
+        coupling.lock_figures(lag, float("nan"), frequency, detuned_frequency, 90.0, 8.0)
