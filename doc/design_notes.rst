@@ -200,3 +200,38 @@ Wider phase-error spread and slower start at ss_cold
 ----------------------------------------------------
 
 The whole sign-off run after the seed switch, the tuning-node capacitor and the bias changes gave a phase-error sigma of 1.60 degrees over 25 of 30 samples at tt, against 1.10 degrees over 27 samples before, and 6 of 10 start-up samples at ss_cold started within the limit, against 7. Each change of the netlist reorders the kit's mismatch draws, so a sample number names a different draw in each circuit and samples cannot be compared one by one. Scratch runs of the first 13 samples of function at tt gave a sigma of 1.14 degrees before the seed switch and the tuning-node capacitor and 1.67 degrees after them, with the first bias (11 of the 13 samples measured in each), so the spread may come from removing the second coupling path through VTUNE, which also pulled the cores at tt. The anti-windup lowered the ss_cold clamp by 2 to 4 %, and the nominal start at ss_cold went from 79.5 to 81.6 ns (startup). The cause of the wider spread has not been isolated. It belongs to the phase-error work that follows.
+
+Coupling resistors set by their heads
+-------------------------------------
+
+Each 760 Ohm coupling-section resistor was 54 % head resistance (409 Ohm), so its value and its match followed the contacts, and the n-well's own resistance was in no netlist. The eight resistors are now W 2.85, L 5.42 (115 Ohm of head, 85 % body), and each PMOS body has an estimate of its well resistance from the kit's n-well sheet value and a 6.2 by 13 um well inside a full tap ring (0.028 squares, 47 Ohm at tt).
+
+Without the estimate, as on an extracted core, the well swing at ff_hot was 0.2232 V against the 0.22 V of well_swing_hot (0.2170 V with it), and the net lag at ff, -40 C, 1.98 V came within 8.2 degrees of the 20 degree bound. The shunt MIM of each section went from 34 to 41 fF, which adds lag at every point and takes the swing down. A 5 % smaller coupling MIM moved the swing by less than 1 mV and was not kept. The coupling bench now gives these net lags, in degrees, at the two band ends of both cores:
+
+=========================  ======================  =========================
+Point                      With the well estimate  Without the well estimate
+=========================  ======================  =========================
+ss_cold                    100.9 to 114.7          99.0 to 113.4
+ss, 85 C, 1.62 V           121.3 to 149.6          118.0 to 147.9
+tt                         89.0 to 122.0           not run
+tt, -40 C                  75.0 to 94.4            not run
+tt, 85 C                   108.5 to 144.8          not run
+ff_hot                     58.8 to 112.3           54.0 to 107.2
+ff, -40 C, 1.98 V          33.1 to 50.5            31.3 to 48.2
+=========================  ======================  =========================
+
+The estimate moves the net lag by at most 5 degrees, and both crossings stay within 20 to 160 degrees either way. The well swing at ff_hot is 0.2103 V with the estimate and 0.2162 V without it. The lock time constant from the bench (tank I detuned 2 fF a node) is 7.5 ns at ss_cold, 6.4 ns at tt and 5.2 ns at ff_hot, and the coupling ratio is 0.046, 0.077 and 0.108 at the bench's loaded tank Q of 2.4 to 3.0. Core Q comes up 32 to 54 degrees short of quadrature (next note), so the lock slot at ss_cold is at most 7.5 ns times ln(tan(27 deg) / tan(3 deg)), about 17 ns, after about 5 ns of growth. These are the coupling bench's runs coupling3_* in /work/runs/core, and coupling_sh44_nornw_ff_hot and coupling3_nornw_ss_cold on scratch copies with the four well resistors at 1 mOhm.
+
+Cycle slip at core Q's release
+------------------------------
+
+Core Q used to be released from a DC state of its own. Its header opened only at the release, while core I's wells had been pumped by the start and sat about 0.2 V above core Q's. Core Q then ran 20 to 38 MHz above core I for about 30 ns and the pair passed through antiphase (startup at ss_cold, least lag -173.5 and -168.0 degrees in samples 1 and 2). Before the release core Q also carried 2 to 2.5 % of core I's swing on the Q-leading side, although its wells were shorted together.
+
+Core Q's header now opens with core I's, and an nfet_01v8 switch (W 54) across core Q's tank holds it at its DC balance until the release, with an identical switch, always off, across core I's tank. Core Q's rail, wells and common mode then settle with core I's. One sample read 1.5 mV between the four wells, 9 mV between the rails and 14 mV between the common modes just before the release, and under 1 mV on the rails and common modes 10 ns after it (a scratch rerun of startup sample 1 at ss_cold with the wells and rails saved). The header driver was doubled to carry both header gates. With the tank held, the switch that shorted core Q's wells is no longer needed and was removed with its dummy. The seed on core Q's tank before the release then lags core I by 93 to 101 degrees at 1.1 to 1.8 % of its swing, against 76 to 90 degrees with the well switch (startup samples 1 and 2 at ss_cold). The well switch was also the worst device of the oxide measure (2.50 V at tt and 2.78 V at ff, -40 C), and the core's worst device now reads 1.86 V at tt (function at tt).
+
+The pair no longer passes through antiphase: over 10 samples at ss_cold the least lag after the release is 36.2 to 57.6 degrees in the eight samples that release core Q, and the seed before the release lags core I by 93 to 104 degrees at 0.9 to 3.1 % of its swing (startup at ss_cold, /work/runs/core/startup_final10). Three samples meet the start-up limit (84.0 to 94.4 ns), five release core Q 75.6 to 103.1 ns after EN and settle 27 to 33 ns later, and two (samples 7 and 9) never release it. What remains is the growth of core Q itself. Core I's frequency falls about 73 MHz (2.8 %) from small to full amplitude, and core Q, growing from about 1 % to full amplitude in about 5 ns, runs up to 47 MHz above core I meanwhile (sample 1), beyond the 0.9 % lock range at ss_cold. Core Q therefore comes up 32 to 54 degrees short of quadrature and closes on it with the lock time constant, so t90 comes 19 to 33 ns after the release. That is inside the 40 ns that the start-up budget gives core Q. The release itself comes 64 to 100 ns after EN instead of 50 ns, and some samples never release core Q, because core I starts late (next note and "No start in three mismatch samples at ss_cold").
+
+Wells above VDD when the headers close
+--------------------------------------
+
+When the headers close, the switched rails step from about 0.4 V to VDD and the tank common modes from 0 to about 0.6 V. The PMOS junctions and the coupling MIMs carry both steps into the wells, which jump about 0.45 V above VDD at ss_cold and 0.8 V at ff, -40 C, 1.98 V, and push VWELL itself to 1.73 V. The wells then follow VWELL down with about 20 ns. At ss_cold the forward bias is -0.31 V 10 ns after EN, -0.11 V at 30 ns and crosses zero only at 50 ns, as VWELL falls once the bias runs, so core I starts growing only about 55 ns after EN (the scratch rerun of startup sample 1 at ss_cold). The bias must sink that charge (about 0.45 V on each well's 1 pF) within a few nanoseconds of EN for the start budget's 20 ns, or the wells must be held at VWELL while the headers close. This is open.

@@ -3,7 +3,8 @@
 .subckt lc_core VDDS VSS P N WP WN
 
 * cross-coupled PMOS pair, each device in its own n-well
-* W 144 at L 0.15 gives 1 mA a half at tt with 0.1 V forward well bias, and a 0.57 share of gm for the back-gate coupling
+* W 144 at L 0.15 carries 1.4 mA a side at the DC balance at tt with 0.1 V of forward well bias. There the PMOS
+* hold 0.59 of the pair's gm, and 0.47 at ss_cold on the clamp (0.3 V forward).
 XMP1 P N VDDS WP sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 XMP2 N P VDDS WN sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 

@@ -5,7 +5,7 @@
 * core headers
 * W 480 holds the drop under 2 % of VDD at the oscillating current of every corner
 XHI VDDS_I ENB_I VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
-XHQ VDDS_Q ENB_Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
+XHQ VDDS_Q ENB_I VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
 
 * switched rail decoupling
 * 5 pF a core is under 7 Ohm at the second harmonic of the core current
@@ -17,6 +17,14 @@ XDQ1 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XDQ2 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XDQ3 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XDQ4 VDDS_Q VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+
+* tank holds
+* Core Q's header opens with core I's, and this switch holds core Q's tank at its DC balance until the
+* release, so that core Q's rail, wells and common mode settle with core I's. The seed that core I leaves
+* on core Q's tank through the wells then lags core I by about 90 deg. An identical switch, always off,
+* keeps core I's tank equal. Odd nf puts equal junctions on both tank nodes.
+XSQ QP ENB_Q QN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
+XSI IP VSS IN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * core I
 XCI VDDS_I VSS IP IN IBP IBN lc_core
@@ -46,28 +54,17 @@ XRKI1 KI1 LI1 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 XRKI2 KI2 LI2 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 XRKQ1 KQ1 LQ1 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 XRKQ2 KQ2 LQ2 VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
-* 34 fF centres the net lag near 90 deg between ff at -40 C and ss at 85 C, and wiring will add to it once drawn
-XKSI1 LI1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XKSI2 LI2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XKSQ1 LQ1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XKSQ2 LQ2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* 41 fF sets the net lag 33 to 150 deg over the corners and both crossings, and keeps the well swing at ff_hot
+* under 0.22 V without the n-well estimate. Wiring will add to it once drawn.
+XKSI1 LI1 VSS sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XKSI2 LI2 VSS sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XKSQ1 LQ1 VSS sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XKSQ2 LQ2 VSS sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
 * second section into the well
 XRKWI1 LI1 IWP VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 XRKWI2 LI2 IWN VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 XRKWQ1 LQ1 QWP VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
 XRKWQ2 LQ2 QWN VSS sky130_fd_pr__res_high_po W=2.85 L=5.42
-
-* seed block
-* With core Q off, core I's swing would reach core Q's tank through its wells and the drain junctions of its
-* PMOS pair, a capacitive path that seeds core Q about 45 deg on the Q-leading side. A PMOS shorts core Q's two
-* wells together until the release, so core Q starts from the coupling alone. W 4 (about 0.5 kOhm on at tt, against
-* the wells' 390 Ohm at 2.44 GHz) ended the Q-leading lock at ff, -40 C as W 16 did, and with the dummy below its
-* junctions take 1.2 % of the well swing at ff_hot once it is off.
-XQSP enq ENB_Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQSN enq ENB_Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XQWS QWP enq QWN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the same device, always off, across core I's wells keeps the two cores' well loads equal
-XIWS IWP VDD IWN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tuning node decoupling
 * Both cores' varactors draw their second-harmonic current from VTUNE, and the two cores' second harmonics
