@@ -227,7 +227,7 @@ Cycle slip at core Q's release
 
 Core Q used to be released from a DC state of its own. Its header opened only at the release, while core I's wells had been pumped by the start and sat about 0.2 V above core Q's. Core Q then ran 20 to 38 MHz above core I for about 30 ns and the pair passed through antiphase (startup at ss_cold, least lag -173.5 and -168.0 degrees in samples 1 and 2). Before the release core Q also carried 2 to 2.5 % of core I's swing on the Q-leading side, although its wells were shorted together.
 
-Core Q's header now opens with core I's, and an nfet_01v8 switch (W 54) across core Q's tank holds it at its DC balance until the release, with an identical switch, always off, across core I's tank. Core Q's rail, wells and common mode then settle with core I's. One sample read 1.5 mV between the four wells, 9 mV between the rails and 14 mV between the common modes just before the release, and under 1 mV on the rails and common modes 10 ns after it (a scratch rerun of startup sample 1 at ss_cold with the wells and rails saved). The header driver was doubled to carry both header gates. With the tank held, the switch that shorted core Q's wells is no longer needed and was removed with its dummy. The seed on core Q's tank before the release then lags core I by 93 to 101 degrees at 1.1 to 1.8 % of its swing, against 76 to 90 degrees with the well switch (startup samples 1 and 2 at ss_cold). The well switch was also the worst device of the oxide measure (2.50 V at tt and 2.78 V at ff, -40 C), and the core's worst device now reads 1.86 V at tt (function at tt).
+Core Q's header now opens with core I's, and an nfet_01v8 switch (W 54) across core Q's tank holds it at its DC balance until the release, with an identical switch, always off, across core I's tank. Core Q's rail, wells and common mode then settle with core I's. One sample read 1.5 mV between the four wells, 9 mV between the rails and 14 mV between the common modes just before the release, and under 1 mV on the rails and common modes 10 ns after it (a scratch rerun of startup sample 1 at ss_cold with the wells and rails saved). The header driver was doubled to carry both header gates. With the tank held, the switch that shorted core Q's wells is no longer needed and was removed with its dummy. The seed on core Q's tank before the release then lags core I by 93 to 101 degrees at 1.1 to 1.8 % of its swing, against 76 to 90 degrees with the well switch (startup samples 1 and 2 at ss_cold). The well switch was also the worst device of the oxide measure (2.50 V at tt and 2.78 V at ff, -40 C), and the core's worst device now reads 1.86 V at tt (function at tt, /work/runs/core/function2_tt, before the shunt change). At ff_hot the core's worst devices are the tank's own at 2.07 V, and 2.09 V at ff, -40 C, 1.98 V, where the tank switches see the same 2.09 V from drain to source (function at ff_hot, /work/runs/core/function3_ff_hot). The wrong-sense starts at ff_hot return to 89.65 to 89.88 degrees at both codes and VTUNE ends (/work/runs/core/wrong_sense_ff_hot), and the re-enable at ss_cold gives t90 of 93.7 ns with a least lag of 44.4 degrees (/work/runs/core/restart_final).
 
 The pair no longer passes through antiphase: over 10 samples at ss_cold the least lag after the release is 36.2 to 57.6 degrees in the eight samples that release core Q, and the seed before the release lags core I by 93 to 104 degrees at 0.9 to 3.1 % of its swing (startup at ss_cold, /work/runs/core/startup_final10). Three samples meet the start-up limit (84.0 to 94.4 ns), five release core Q 75.6 to 103.1 ns after EN and settle 27 to 33 ns later, and two (samples 7 and 9) never release it. What remains is the growth of core Q itself. Core I's frequency falls about 73 MHz (2.8 %) from small to full amplitude, and core Q, growing from about 1 % to full amplitude in about 5 ns, runs up to 47 MHz above core I meanwhile (sample 1), beyond the 0.9 % lock range at ss_cold. Core Q therefore comes up 32 to 54 degrees short of quadrature and closes on it with the lock time constant, so t90 comes 19 to 33 ns after the release. That is inside the 40 ns that the start-up budget gives core Q. The release itself comes 64 to 100 ns after EN instead of 50 ns, and some samples never release core Q, because core I starts late (next note and "No start in three mismatch samples at ss_cold").
 
