@@ -200,3 +200,68 @@ Wider phase-error spread and slower start at ss_cold
 ----------------------------------------------------
 
 The whole sign-off run after the seed switch, the tuning-node capacitor and the bias changes gave a phase-error sigma of 1.60 degrees over 25 of 30 samples at tt, against 1.10 degrees over 27 samples before, and 6 of 10 start-up samples at ss_cold started within the limit, against 7. Each change of the netlist reorders the kit's mismatch draws, so a sample number names a different draw in each circuit and samples cannot be compared one by one. Scratch runs of the first 13 samples of function at tt gave a sigma of 1.14 degrees before the seed switch and the tuning-node capacitor and 1.67 degrees after them, with the first bias (11 of the 13 samples measured in each), so the spread may come from removing the second coupling path through VTUNE, which also pulled the cores at tt. The anti-windup lowered the ss_cold clamp by 2 to 4 %, and the nominal start at ss_cold went from 79.5 to 81.6 ns (startup). The cause of the wider spread has not been isolated. It belongs to the phase-error work that follows.
+
+On bank switches over the limit
+-------------------------------
+
+With the two-switch units in, the function bench at ff_hot read 2.024 V in the band bank. The device was an on switch of bit 3 (XS3N of core I's bank), gate to drain, 7.2 ns after EN, and the same switches read 2.011 V in the steady window. Their gate sat on D3, which ctrl holds at the supply and which the bottoms' ripple lifted up to 9 mV above it through the switch gates, while the on bottoms swing from -0.03 to +0.06 V about VSS (the unit current through the on switch and the second harmonic through the hold). The off switches stayed below 1.82 V. Each bit's switch and hold gates now sit at 0.95 of D through a 25k and 475k res_high_po divider, which also keeps the bottoms' ripple off D, and the on switches read 1.91 V. The largest figure of the bank then moved to the bit inverters' output DN, which CM's step at the header's closing kicked 2.6 mV above the supply through the gates of the level switches XPM. A 60 fF MIM on CM and a 2.52 um pull-up in each bit inverter hold DN within the supply (function at ff_hot, nominal, scratch runs). The divider draws 4 uA for each set bit at 1.98 V, EN low included.
+
+Note that at ff_hot the supply itself is at the limit, so every static gate held at VSS under a source at VDD reads exactly 1.98 V.
+
+Cost of the two-switch units
+----------------------------
+
+An AC run of one bank at tt, with both tank nodes at 0.9 V and driven in antiphase at 2.44 GHz (scratch run), gives these figures a side:
+
+========================  ===============  ===============  ====================
+Figure                    One switch       Two switches     Two, gates at 0.95 D
+========================  ===============  ===============  ====================
+Step (LSB)                25.6 fF          23.5 fF          23.5 fF
+Code 0                    38 fF            71 fF            71 fF
+Bank Q at code 0, 8, 15   3.5, 16.1, 31.5  7.1, 17.3, 28.9  7.1, 16.9, 27.5
+========================  ===============  ===============  ====================
+
+The step falls 8.2 %, against about 9 % in the plan. Against the inductor's own loss (2.1 mS a side at Q 10), the bank's loss changes by -0.5 % of the tank's loss at code 0, +0.2 % at code 8 and +1.4 % at code 15, so the tank Q moves by about 1 % at most. The higher code-0 capacitance lowers the top of the range by about 1.2 %.
+
+The trim bench at tt (scratch run with this bank) gives:
+
+=======  ====  ===========  ================  ================
+Supply   Code  Margin       Drift to -40 C    Drift to 85 C
+=======  ====  ===========  ================  ================
+1.62 V   10    59.0 MHz     +86.3 MHz         -45.2 MHz
+1.8 V    9     79.2 MHz     +60.5 MHz         -36.8 MHz
+1.98 V   8     71.2 MHz     +73.8 MHz         -28.8 MHz
+=======  ====  ===========  ================  ================
+
+At 1.62 V code 3 against code 12 gives 37 MHz a code at VTUNE 0.3 V and 23 MHz at 1.5 V, and the chosen code tunes 2.341 to 2.659 GHz at -40 C and 2.320 to 2.618 GHz at 85 C (318 and 298 MHz, against the 250 MHz of the tuning budget). The cold drift reaches +86.3 MHz, 14 MHz above the +72 MHz that the budget carries. With the measured drifts, one step and 10 MHz a side, a code needs about 258 to 272 MHz before the supply pushing, which the chosen code still covers. Note that the bench chose a different code at each supply, so its 27 C measurement runs at the run's own supply and not at 1.8 V, and Kvco still changes sign once at every supply.
+
+Buffer nodes beyond the rails
+-----------------------------
+
+The buffer bench at ff_hot read 2.08 V in its steady window. The driver's gate Y3 overshot VDD by 0.095 V and VSS by 0.044 V at the start of each edge, and Y2 and Y did the same by 0.05 to 0.08 V, because the previous stage's 10 to 20 ps edge pushes charge through Cgd before the holding device lets go. The overshoot goes as Cgd times the holding device's on-resistance times the slew, so the width of a stage drops out of it. The attempts that did not work (buffer bench, scratch runs):
+
+- Weaker second and third stages lowered the steady figure to 2.00 to 2.04 V, but took the duty to 64 % and the enable time to 21 ns at ss_cold.
+- A MIM from Y1 to Y3 that cancels the kick moved the stress to Y1 (2.04 to 2.10 V), and one from Y2 to Y stopped the output at ss_cold.
+- A cascoded driver (a PMOS cascode gated by VSSL in its own well, an NMOS cascode gated by VDDL) held every device within 1.86 V at ff_hot, but at ss_cold the output swung only 1.17 V and the enable took 21 ns, and the power at tt rose 27 to 39 %.
+
+Every node but the output now swings between quiet rails (VDDL and VSSL, each a 2 um wide res_high_po and 1.3 pF), which the buffer's own current holds 0.12 to 0.15 V inside the supply. The footers and pull-ups take a local enable (ENL), so that their gates' kicks stay off the EN pin, and the driver is 24 and 9 um instead of 20 and 7.5 um, so that the output still reaches 0.97 of VDD at ss_cold with its gate swing reduced. The buffer bench then reads:
+
+=======  ======  =========  ======  =====  ===============
+Corner   Duty    t_on       Swing   Power  Power before
+=======  ======  =========  ======  =====  ===============
+tt       50.2 %  2.05 ns    1.87 V  1.54   1.63 mW
+ss_cold  50.5 %  3.28 ns    1.58 V  1.10   1.25 mW
+ff_hot   49.6 %  1.23 ns    2.05 V  1.99   2.14 mW
+=======  ======  =========  ======  =====  ===============
+
+The swing includes the output's own overshoot. That overshoot (2.03 V and -0.02 V at ff_hot) still puts the driver's NMOS at 2.02 V and its PMOS and the output pull-up at 2.00 V from drain to source. Only a cascoded output removes it, at the cost shown above. This is open.
+
+Preset pulse below VSS
+----------------------
+
+PRE dipped 0.08 V below VSS when ENB fell, because it floats between its pull-down turning off and its series pull-up turning on while ENB's edge couples into it, and the preset inverter read 2.07 V (function at ff_hot, 2.5 ns after the start of the run). On the quiet rails it still reads 2.07 V, because at EN's edge no current flows yet and the quiet rails still sit at the supply. Taking the preset's enable from a slow inverse of ENL, so that PRE rises once the rails have dropped, delayed the preset past core I's common-mode step at ff_hot, and X then reached 2.35 V, so that change was undone (function at ff_hot, scratch run). This is open.
+
+First stage at core Q's release
+-------------------------------
+
+At ff_hot the Q buffers' input X reaches 2.20 V 7.7 ns after EN (2.31 V before the quiet rails). Core Q's header closes there, 2 ns after the preset pulse has ended, and tank Q's common mode steps from 0.4 to 1.0 V. The coupling MIM passes 0.8 of that step to X on top of the swing, and the self-bias takes about 12 ns to bring X back. The I buffers see the same step at core I's header 0.4 ns after EN, inside the preset pulse, and their X stays within the supply once ENL rises fast enough: with a 1 um local pull-up the footers were still off at the step and X reached 2.43 V. This exposure belongs to the core's start. A core Q header that closes with core I's puts the step inside the preset pulse.

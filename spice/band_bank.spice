@@ -39,22 +39,41 @@ XC3N8 N X3N sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
 * Two in series, so that each off device sees one bottom's excursion from drain to source, not both. Each is
 * 10 um a unit, twice a single switch's width, so the pair keeps its on-resistance. Drains face the bottoms,
 * because they carry fewer diffusion strips.
-XS0P X0P D0 X0M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XS0N X0N D0 X0M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XS1P X1P D1 X1M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
-XS1N X1N D1 X1M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
-XS2P X2P D2 X2M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
-XS2N X2N D2 X2M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
-XS3P X3P D3 X3M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=32 ad=11.6 as=12.32 pd=89.28 ps=94.86
-XS3N X3N D3 X3M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=32 ad=11.6 as=12.32 pd=89.28 ps=94.86
+XS0P X0P G0 X0M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XS0N X0N G0 X0M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XS1P X1P G1 X1M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XS1N X1N G1 X1M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XS2P X2P G2 X2M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+XS2N X2N G2 X2M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+XS3P X3P G3 X3M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=32 ad=11.6 as=12.32 pd=89.28 ps=94.86
+XS3N X3N G3 X3M VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=32 ad=11.6 as=12.32 pd=89.28 ps=94.86
 
 * channel hold of the on units
 * Holds the on units' common mode at VSS, so that neither the tank's step at the header's closing nor its second
 * harmonic lifts the channel under the gates and couples into D. As wide as one old single switch; M is a virtual ground.
-XH0 X0M D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XH1 X1M D1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XH2 X2M D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
-XH3 X3M D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+XH0 X0M G0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XH1 X1M G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XH2 X2M G2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XH3 X3M G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+
+* switch gate level
+* The on bottoms dip 30 to 40 mV below VSS at ff_hot, where a gate at VDD is already at the 1.98 V limit.
+* Each bit's switch and hold gates therefore sit at 0.95 of D through a 25k/475k divider, which also keeps
+* the bottoms' ripple off D. The divider draws 4 uA a set bit at 1.98 V, also while EN is low.
+XRG0 D0 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRS0 G0 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=475
+XRG1 D1 G1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRS1 G1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=475
+XRG2 D2 G2 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRS2 G2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=475
+XRG3 D3 G3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRS3 G3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=475
+* 100 fF a gate node keeps the off bottoms' common-mode ripple, which reaches G through the switches'
+* overlap, from passing on to D
+XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * off-bottom level from the tank's own common mode
 * The tank's common mode steps about 0.6 V when the header closes, and an off bottom follows it through its MIM.
@@ -63,10 +82,17 @@ XH3 X3M D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16 ad=5.8 as=6.525 pd=
 XRCP P CM VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRCN N CM VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRCB CM VSS VSS sky130_fd_pr__res_high_po W=0.35 L=450
+* 60 fF keeps the tank's second harmonic off CM, which would otherwise kick the off bits' DN above VDD
+* through the level switches' gates
+XCCM CM VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* bottom drives
+* Each off bit's DN holds XPM on. Its pull-up is 2.52 um because CM's step when the header closes kicks DN
+* through XPM's gate, and a weaker one let DN rise above VDD.
 
 * bit 0 bottom drive
 XI0N DN0 D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI0P DN0 D0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI0P DN0 D0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XPD0 DB0 D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPM0 DB0 DN0 CM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR0P X0P DB0 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
@@ -75,7 +101,7 @@ XR0M X0M DB0 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
 
 * bit 1 bottom drive
 XI1N DN1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI1P DN1 D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1P DN1 D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XPD1 DB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPM1 DB1 DN1 CM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1P X1P DB1 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
@@ -84,7 +110,7 @@ XR1M X1M DB1 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
 
 * bit 2 bottom drive
 XI2N DN2 D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P DN2 D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2P DN2 D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XPD2 DB2 D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPM2 DB2 DN2 CM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2P X2P DB2 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
@@ -93,7 +119,7 @@ XR2M X2M DB2 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
 
 * bit 3 bottom drive
 XI3N DN3 D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3P DN3 D3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3P DN3 D3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XPD3 DB3 D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPM3 DB3 DN3 CM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR3P X3P DB3 VSS sky130_fd_pr__res_high_po W=0.35 L=19.2
