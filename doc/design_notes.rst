@@ -204,7 +204,7 @@ The whole sign-off run after the seed switch, the tuning-node capacitor and the 
 On bank switches over the limit
 -------------------------------
 
-With the two-switch units in, the function bench at ff_hot read 2.024 V in the band bank. The device was an on switch of bit 3 (XS3N of core I's bank), gate to drain, 7.2 ns after EN, and the same switches read 2.011 V in the steady window. Their gate sat on D3, which ctrl holds at the supply and which the bottoms' ripple lifted up to 9 mV above it through the switch gates, while the on bottoms swing from -0.03 to +0.06 V about VSS (the unit current through the on switch and the second harmonic through the hold). The off switches stayed below 1.82 V. Each bit's switch and hold gates now sit at 0.95 of D through a 25k and 475k res_high_po divider, which also keeps the bottoms' ripple off D, and the on switches read 1.91 V. The largest figure of the bank then moved to the bit inverters' output DN, which CM's step at the header's closing kicked 2.6 mV above the supply through the gates of the level switches XPM. A 60 fF MIM on CM and a 2.52 um pull-up in each bit inverter hold DN within the supply (function at ff_hot, nominal, scratch runs). The divider draws 4 uA for each set bit at 1.98 V, EN low included.
+With the two-switch units in, the function bench at ff_hot read 2.024 V in the band bank. The device was an on switch of bit 3 (XS3N of core I's bank), gate to drain, 7.2 ns after EN, and the same switches read 2.011 V in the steady window. Their gate sat on D3, which ctrl holds at the supply and which the bottoms' ripple lifted up to 9 mV above it through the switch gates, while the on bottoms swing from -0.03 to +0.06 V about VSS (the unit current through the on switch and the second harmonic through the hold). The off switches stayed below 1.82 V. Each bit's switch and hold gates now sit at 0.95 of D through a 25k and 475k res_high_po divider, which also keeps the bottoms' ripple off D, and the on switches read 1.91 V. The largest figure of the bank then moved to the bit inverters' output DN, which CM's step at the header's closing kicked 2.6 mV above the supply through the gates of the level switches XPM. A 60 fF MIM on CM and a 2.52 um pull-up in each bit inverter hold DN within the supply, and 100 fF on each gate node keeps the gates' common-mode ripple off D. The bank then reads 1.9791 V in the steady window and 1.98001 V over the run, 20 ps after EN, where the supply node itself stands 12 uV above 1.98 V as the enable's charge flows back through the supply's 0.1 Ohm (function at ff_hot, nominal, scratch runs). The divider draws 4 uA for each set bit at 1.98 V, EN low included.
 
 Note that at ff_hot the supply itself is at the limit, so every static gate held at VSS under a source at VDD reads exactly 1.98 V.
 
