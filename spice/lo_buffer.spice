@@ -50,7 +50,7 @@ XMF2 FOOT2 ENL VSSL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 
 XMU2 Y2 ENL VDDL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * third stage
-* fan-out of about 2.5 into the driver
+* fan-out of about 3 into the driver
 XMP3 Y3 Y2 VDDL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
 XMN3 Y3 Y2 FOOT3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMF3 FOOT3 ENL VSSL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
@@ -65,7 +65,8 @@ XMF4 FOOT4 ENL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=27 nf=12 ad=3.915 as=4.5
 XMU4 Y ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preset pulse after EN rises
-* PRE is high for 1.4 to 3.3 ns after EN rises and shorts X to Y1, so X starts at the trip point.
+* PRE is high from about 0.3 ns until 2.5 to 5.9 ns after EN rises (ff_hot to ss_cold) and shorts X to Y1,
+* so X starts at the trip point.
 * Through XRF alone X comes down from VDD so slowly that the duty is still off by 5 % 15 ns after EN.
 XRD ENL DLY VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
