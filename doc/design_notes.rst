@@ -264,4 +264,4 @@ PRE dipped 0.08 V below VSS when ENB fell, because it floats between its pull-do
 First stage at core Q's release
 -------------------------------
 
-At ff_hot the Q buffers' input X reaches 2.20 V 7.7 ns after EN (2.31 V before the quiet rails), and the buffers read 2.38 V at ff, -40 C and 2.23 V at tt (function, nominal). Those two figures have not been traced to a device. Core Q's header closes there, 2 ns after the preset pulse has ended, and tank Q's common mode steps from 0.4 to 1.0 V. The coupling MIM passes 0.8 of that step to X on top of the swing, and the self-bias takes about 12 ns to bring X back. The I buffers see the same step at core I's header 0.4 ns after EN, inside the preset pulse, and their X stays within the supply once ENL rises fast enough: with a 1 um local pull-up the footers were still off at the step and X reached 2.43 V. This exposure belongs to the core's start. A core Q header that closes with core I's puts the step inside the preset pulse.
+At ff_hot the Q buffers' input X reaches 2.20 V 7.7 ns after EN (2.31 V before the quiet rails), and the buffers read 2.40 V at ff, -40 C and 2.23 V at tt (function, nominal). Those two figures have not been traced to a device. Core Q's header closes there, 2 ns after the preset pulse has ended, and tank Q's common mode steps from 0.4 to 1.0 V. The coupling MIM passes 0.8 of that step to X on top of the swing, and the self-bias takes about 12 ns to bring X back. The I buffers see the same step at core I's header 0.4 ns after EN, inside the preset pulse, and their X stays within the supply once ENL rises fast enough: with a 1 um local pull-up the footers were still off at the step and X reached 2.43 V. This exposure belongs to the core's start. A core Q header that closes with core I's puts the step inside the preset pulse.
