@@ -19,18 +19,6 @@ XMP2 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMDP1 pg EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 ng enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CTAT current for the clamp
-* about 10 uA through 62 um of poly, nearly flat in temperature; the MIM from EN lifts vd at the edge
-XMVD vd pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD1 vd vd vm VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 vm vm VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMX c vd f VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRX f VSS VSS sky130_fd_pr__res_high_po W=0.35 L=62
-XMPC c c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP2 c EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCKV EN vd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XMDN2 vd enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * start-up
 * su stays high until the reference carries about a third of its current; the MIM from EN lifts it at once on an EN edge
 XMS2 su enb VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -104,12 +92,77 @@ XMYD y enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 * W 2 sinks the target's start-up excess within about 0.3 V above cl at tt.
 XAW y cl VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clamp generator
-* 7.2/4 of the CTAT current less 5.92/2 of the reference current gives a clamp of 0.32, 0.16 and 0.03 V at -40, 27 and 85 C (tt)
-XMGA cl c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMGB cl ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.92 nf=1 ad=1.717 as=1.717 pd=12.42 ps=12.42
-* limiter ratio 20, small enough at L 0.5 for cl to settle in the start-up window
-XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp reference
+* The clamp is VBE less a multiple of dVBE, both from the pnp pair, so it carries no difference of
+* mirrored currents. dVBE of 1 to 8 units is forced across 4 units of resistor by an OTA.
+XQ1 VSS VSS e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2a VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2b VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2c VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2d VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2e VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2f VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2g VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2h VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XPA e1 pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB t pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRP1 t rp1 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XRP4 rp3 e2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XOT1 ot1 ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOA1 pp e1 ot1 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOB1 od1 t ot1 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOL1A pp od1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOL1B od1 od1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQDP pp EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQSU pp su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clamp current
+* twice the dVBE current into 17 of 30 units, so the OTA sets VBE - 8.5 dVBE across all 30
+XPI1 ys pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPI2 ys pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOT2 ot2 ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOA2 po e1 ot2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOB2 od2 x ot2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOL2A po od2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOL2B od2 od2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQDO po EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPO x po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPO2 cl po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR3A1 x ra1 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A2 ra1 ra2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A3 ra2 ra3 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A4 ra3 ra4 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A5 ra4 ra5 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A6 ra5 ra6 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A7 ra6 ra7 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A8 ra7 ra8 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A9 ra8 ra9 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A10 ra9 ra10 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A11 ra10 ra11 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A12 ra11 ra12 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3A13 ra12 ys VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B1 ys rb1 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B2 rb1 rb2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B3 rb2 rb3 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B4 rb3 rb4 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B5 rb4 rb5 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B6 rb5 rb6 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B7 rb6 rb7 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B8 rb7 rb8 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B9 rb8 rb9 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B10 rb9 rb10 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B11 rb10 rb11 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B12 rb11 rb12 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B13 rb12 rb13 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B14 rb13 rb14 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B15 rb14 rb15 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B16 rb15 rb16 VSS sky130_fd_pr__res_high_po W=1 L=8.5
+XR3B17 rb16 VSS VSS sky130_fd_pr__res_high_po W=1 L=8.5
+
+* clamp mirror
+XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLR cl enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loop output
@@ -119,14 +172,14 @@ XMCLR cl enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 XRSL ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.74 ps=3.74
 XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.8 nf=1 ad=1.682 as=1.682 pd=12.38 ps=12.38
 XCL VDDS VLOOP sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * hold at VDD while EN is low, the rail is down or the reference is not running
 XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy of the loop current
 XMSC xp y sc VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.8 nf=1 ad=1.682 as=1.682 pd=12.38 ps=12.38
 * W 16 keeps the mirror in saturation at the clamp current of ss_cold
 * XMPK holds the diode's drain about one PMOS threshold above ground, near n1, so both mirror halves see the
 * same drain voltage. Without it the wells sat 16 mV short of the loop output at ss_cold, where the diode's drain
