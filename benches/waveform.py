@@ -6,9 +6,7 @@ import sys
 
 import numpy as np
 
-
-# The well level must have settled before the steady window, so it may move this much within it.
-VWELL_DRIFT_LIMIT = 5e-3
+from benches import oxide
 
 
 # Core I's switched rail is a port of qvco_core, for the bias, so it carries the top level's name.
@@ -177,30 +175,8 @@ def junction_forward(waves, start):
     return worst
 
 
-def oxide_maximum(waves, start):
-    """Largest gate-oxide voltage seen by the core and varactor devices after start."""
-    time = waves["time"]
-    after = time >= start
-
-    def node(name):
-        return signal(waves, name)[after]
-
-    stress = []
-    for core, plus, minus in (("i", "xdut.ip", "xdut.in"), ("q", "xdut.qp", "xdut.qn")):
-        rail = node(RAILS[core])
-        p, n = node(plus), node(minus)
-        wells = (node(f"xdut.xcore.{core}wp"), node(f"xdut.xcore.{core}wn"))
-        # The bulk faces the gate only in accumulation; in inversion the channel does.
-        for gate, drain, well in ((n, p, wells[0]), (p, n, wells[1])):
-            stress += [gate, gate - drain, rail - gate, np.maximum(gate - well, 0.0)]
-        vtune = node("vtune")
-        for side in ("gp", "gn"):
-            stress.append(vtune - node(f"xdut.xcore.xv{core}.{side}"))
-    return max(float(np.max(np.abs(wave))) for wave in stress)
-
-
-def level_drift(waves, name, start, stop, limit, slice_span=5e-9):
-    """Spread of the means of a slow node over slices of [start, stop]; fails above limit.
+def level_drift(waves, name, start, stop, slice_span=5e-9):
+    """Spread of the means of a slow node over slices of [start, stop].
 
     Taking slice means keeps the carrier ripple that the wells feed back out of a figure about the DC level.
     """
@@ -213,51 +189,110 @@ def level_drift(waves, name, start, stop, limit, slice_span=5e-9):
     for index in range(count):
         grid = np.linspace(start + index * slice_span, start + (index + 1) * slice_span, 257)
         means.append(float(np.mean(np.interp(grid, time, level))))
-    spread = max(means) - min(means)
-    if spread > limit:
-        raise MeasureError(f"{name} moves {1e3 * spread:.2f} mV over the steady window, more than {1e3 * limit:.1f} mV")
-    return spread
+    return max(means) - min(means)
 
 
-# start-up figure
+# start-up figures
 
-def startup_time(waves, enable_time, settle_span=60e-9, final_span=30e-9):
-    """Time from enable until both tanks stay above 90 % of their final amplitude with I leading Q."""
+# lag of Q behind I that counts as quadrature
+LAG_BAND_DEG = (84.0, 96.0)
+
+# share of its final amplitude from which core Q's lag is followed after the release
+LAG_FLOOR = 0.1
+
+# amplitudes, as shares of the final one, between which core I's growth rate is taken
+GROWTH_SPAN = (0.01, 0.3)
+
+
+def cycle_phasors(time, tank_i, tank_q, start, stop):
+    """End time and the fundamentals of I and Q over each whole cycle of I between start and stop."""
+    crossings = rising_crossings(time, tank_i)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    ends = crossings[1:]
+    phasors_i = np.array([fundamental(time, tank_i, begin, finish, 1) for begin, finish in zip(crossings[:-1], ends)])
+    phasors_q = np.array([fundamental(time, tank_q, begin, finish, 1) for begin, finish in zip(crossings[:-1], ends)])
+    return ends, phasors_i, phasors_q
+
+
+def release_time(waves, enable_time, name="xdut.enb_q"):
+    """First fall of core Q's header gate through half its level at enable, or None if it never falls."""
+    time = waves["time"]
+    gate = signal(waves, name)
+    level = 0.5 * float(np.interp(enable_time, time, gate))
+    falls = rising_crossings(time, -gate, -level)
+    falls = falls[falls > enable_time]
+    return float(falls[0]) if falls.size else None
+
+
+def growth_rate(ends, amplitudes, final, span=GROWTH_SPAN):
+    """Mean exponential growth rate, per ns, of a tank between span[0] and span[1] of its final amplitude.
+
+    Each bound is taken at the last cycle below it before the amplitude first reaches span[1], so a
+    noise cycle early in the run does not shorten the span.
+    """
+    top = np.nonzero(amplitudes >= span[1] * final)[0]
+    if top.size == 0:
+        raise MeasureError("the tank never reaches its growth span")
+    high = int(top[0])
+    below = np.nonzero(amplitudes[:high] < span[0] * final)[0]
+    if below.size == 0:
+        raise MeasureError("the tank starts above the bottom of its growth span")
+    low = int(below[-1])
+    return float(np.log(amplitudes[high] / amplitudes[low]) / ((ends[high] - ends[low]) * 1e9))
+
+
+def startup_figures(waves, enable_time, release=None, settle_span=60e-9, final_span=30e-9):
+    """t90 from enable, and the least I-Q lag after core Q's release.
+
+    t90 is the end of the last cycle of I in which either tank is below 90 % of its final amplitude
+    or Q does not lag I by 84 to 96 deg. A run that has not settled by the last settle_span gives
+    the whole span after enable as a lower bound, with settled false. The least lag is taken from the
+    first cycle after the release in which tank Q has a tenth of its final amplitude.
+    """
     time = waves["time"]
     end = time[-1]
     if end - enable_time < settle_span + final_span:
         raise MeasureError("run too short for a settled final amplitude")
-    tanks = {"I": signal(waves, "xdut.ip") - signal(waves, "xdut.in"),
-             "Q": signal(waves, "xdut.qp") - signal(waves, "xdut.qn")}
+    tank_i = signal(waves, "xdut.ip") - signal(waves, "xdut.in")
+    tank_q = signal(waves, "xdut.qp") - signal(waves, "xdut.qn")
+    ends, phasors_i, phasors_q = cycle_phasors(time, tank_i, tank_q, enable_time, end)
+    late = ends >= end - settle_span
+    if np.count_nonzero(late) < 20:
+        raise MeasureError("tank I is not oscillating at the end of the run")
+    amplitude_i, amplitude_q = np.abs(phasors_i), np.abs(phasors_q)
+    lags = np.array([lag_deg(phasor_i, phasor_q) for phasor_i, phasor_q in zip(phasors_i, phasors_q)])
 
-    # check the final amplitude has settled
-    cycles = {}
-    for name, tank in tanks.items():
-        crossings, amplitudes = cycle_amplitudes(time, tank, enable_time, end, strict=False)
-        late = amplitudes[crossings[:-1] >= end - settle_span]
-        if len(late) < 20:
-            raise MeasureError(f"tank {name} is not oscillating at the end of the run")
-        quarter = len(late) // 4
-        drift = abs(late[-quarter:].mean() - late[:quarter].mean()) / late.mean()
+    # final amplitudes, and whether they still move
+    final_window = ends >= end - final_span
+    finals = (amplitude_i[final_window].mean(), amplitude_q[final_window].mean())
+    settled = True
+    for name, amplitude, final in (("I", amplitude_i, finals[0]), ("Q", amplitude_q, finals[1])):
+        tail = amplitude[late]
+        quarter = len(tail) // 4
+        drift = abs(tail[-quarter:].mean() - tail[:quarter].mean()) / final
         if drift > 0.01:
-            raise MeasureError(f"tank {name} amplitude still moves {100 * drift:.2f} % over the last {settle_span * 1e9:.0f} ns")
-        final = amplitudes[crossings[:-1] >= end - final_span].mean()
-        cycles[name] = (crossings, amplitudes, final)
+            print(f"tank {name} amplitude still moves {100 * drift:.2f} % over the last {settle_span * 1e9:.0f} ns")
+            settled = False
 
-    # find the last cycle that is low or in the wrong sense
-    settled_at = enable_time
-    for name, (crossings, amplitudes, final) in cycles.items():
-        for index in np.nonzero(amplitudes < 0.9 * final)[0]:
-            settled_at = max(settled_at, crossings[index + 1])
-    crossings_i = cycles["I"][0]
-    crossings_q = cycles["Q"][0]
-    for begin, finish in zip(crossings_i[:-1], crossings_i[1:]):
-        later = crossings_q[crossings_q > begin]
-        if len(later) == 0 or not 0.0 < (later[0] - begin) / (finish - begin) < 0.5:
-            settled_at = max(settled_at, finish)
+    # last cycle that is low or out of quadrature
+    bad = ((amplitude_i < 0.9 * finals[0]) | (amplitude_q < 0.9 * finals[1])
+           | (lags < LAG_BAND_DEG[0]) | (lags > LAG_BAND_DEG[1]))
+    settled_at = float(ends[bad][-1]) if bad.any() else enable_time
     if settled_at >= end - settle_span:
-        raise MeasureError(f"amplitude or I/Q sense not settled before the last {settle_span * 1e9:.0f} ns")
-    return (settled_at - enable_time) * 1e9
+        print(f"amplitude or quadrature not settled before the last {settle_span * 1e9:.0f} ns")
+        settled = False
+    figures = {"t90_ns": ((settled_at if settled else end) - enable_time) * 1e9, "settled": settled}
+    try:
+        figures["growth_per_ns"] = growth_rate(ends, amplitude_i, finals[0])
+    except MeasureError as error:
+        print(f"no growth rate of tank I: {error}")
+
+    if release is not None:
+        followed = (ends > release) & (amplitude_q >= LAG_FLOOR * finals[1])
+        if followed.any():
+            first = int(np.argmax(followed))
+            figures["least_lag_deg"] = float(lags[first:].min())
+    return figures
 
 
 # bench entry
@@ -274,14 +309,27 @@ def main(argv):
         if argv[1] == "function":
             steady = timing["t_steady"]
             figures = steady_figures(waves, steady, waves["time"][-1])
-            figures["vwell_drift_mv"] = 1e3 * level_drift(waves, "xdut.vwell", steady, waves["time"][-1], VWELL_DRIFT_LIMIT)
+            figures["vwell_drift_mv"] = 1e3 * level_drift(waves, "xdut.vwell", steady, waves["time"][-1])
             figures["vsw_fwd_v"] = junction_forward(waves, enable)
-            figures["vmax_ox_v"] = oxide_maximum(waves, enable)
+            figures.update(oxide.run(folder, oxide.DECK, oxide.RAW, enable))
         else:
-            figures = {"t90_ns": startup_time(waves, enable)}
-    except (MeasureError, KeyError) as error:
+            release = release_time(waves, enable)
+            figures = startup_figures(waves, enable, release)
+            settled = figures.pop("settled")
+            if not settled:
+                print("t90 not reached within the run: t90_ns is the run's span after enable, a lower bound")
+            if release is None:
+                print("core Q was never released, so there is no lag after the release")
+                figures["q_release_ns"] = (waves["time"][-1] - enable) * 1e9
+            else:
+                figures["q_release_ns"] = (release - enable) * 1e9
+                if "least_lag_deg" not in figures:
+                    print("tank Q never reached a tenth of its final amplitude after the release")
+    except (MeasureError, oxide.OxideError, KeyError) as error:
         print(f"waveform measure failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        oxide.discard(folder, oxide.RAW)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
