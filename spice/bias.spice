@@ -93,8 +93,10 @@ XMYD y enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XAW y cl VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp reference
-* The clamp is VBE less a multiple of dVBE, both from the pnp pair, so it carries no difference of
-* mirrored currents. dVBE of 1 to 8 units is forced across 4 units of resistor by an OTA.
+* Two copies of the reference current run one pnp unit and eight, so e1 - e2 is dVBE of a 1:8 density ratio
+* whatever the reference's own spread, and e2 = VBE - dVBE.
+XPA e1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+XPB e2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
 XQ1 VSS VSS e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2a VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2b VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -104,62 +106,57 @@ XQ2e VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2f VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XPA e1 pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB t pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRP1 t rp1 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XRP4 rp3 e2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XOT1 ot1 ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOA1 pp e1 ot1 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOB1 od1 t ot1 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOL1A pp od1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOL1B od1 od1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQDP pp EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQSU pp su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clamp current
-* twice the dVBE current into 17 of 30 units, so the OTA sets VBE - 8.5 dVBE across all 30
-XPI1 ys pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPI2 ys pp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOT2 ot2 ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOA2 po e1 ot2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOB2 od2 x ot2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOL2A po od2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOL2B od2 od2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The OTA holds x at e2. R1 to VSS takes e2 / R1 and R2 brings dVBE / R2 in from e1, so XPO supplies
+* (VBE - (1 + R1/R2) dVBE) / R1, a CTAT less a PTAT share formed in one node from matched units.
+XOT ot ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XOA po e2 ot VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOB od x ot VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOLA po od VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOLB od od VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* po starts from the reference gate while su is high, near its own level, so the OTA need not slew from VDD
+XPOS po su pg VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQDO po EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPO x po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPO2 cl po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR3A1 x ra1 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A2 ra1 ra2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A3 ra2 ra3 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A4 ra3 ra4 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A5 ra4 ra5 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A6 ra5 ra6 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A7 ra6 ra7 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A8 ra7 ra8 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A9 ra8 ra9 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A10 ra9 ra10 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A11 ra10 ra11 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A12 ra11 ra12 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3A13 ra12 ys VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B1 ys rb1 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B2 rb1 rb2 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B3 rb2 rb3 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B4 rb3 rb4 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B5 rb4 rb5 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B6 rb5 rb6 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B7 rb6 rb7 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B8 rb7 rb8 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B9 rb8 rb9 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B10 rb9 rb10 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B11 rb10 rb11 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B12 rb11 rb12 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B13 rb12 rb13 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B14 rb13 rb14 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B15 rb14 rb15 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B16 rb15 rb16 VSS sky130_fd_pr__res_high_po W=1 L=8.5
-XR3B17 rb16 VSS VSS sky130_fd_pr__res_high_po W=1 L=8.5
+* Miller capacitor across XPO, because x carries its own pole near 30 MHz
+XCM po x sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XPO x po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO2 cl po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=3 ad=2.32 as=2.32 pd=12.58 ps=12.58
+XR2a e1 rb1 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR2b rb1 rb2 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR2c rb2 x VSS sky130_fd_pr__res_high_po W=1 L=20
+
+XR1_1 x ra1 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_2 ra1 ra2 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_3 ra2 ra3 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_4 ra3 ra4 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_5 ra4 ra5 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_6 ra5 ra6 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_7 ra6 ra7 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_8 ra7 ra8 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_9 ra8 ra9 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_10 ra9 ra10 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_11 ra10 ra11 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_12 ra11 ra12 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_13 ra12 ra13 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_14 ra13 ra14 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_15 ra14 ra15 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_16 ra15 ra16 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_17 ra16 ra17 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_18 ra17 ra18 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_19 ra18 ra19 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_20 ra19 ra20 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_21 ra20 ra21 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_22 ra21 ra22 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_23 ra22 ra23 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_24 ra23 ra24 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_25 ra24 ra25 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_26 ra25 ra26 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_27 ra26 ra27 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_28 ra27 ra28 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_29 ra28 ra29 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_30 ra29 ra30 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_31 ra30 VSS VSS sky130_fd_pr__res_high_po W=1 L=20
 
 * clamp mirror
 XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
