@@ -1,14 +1,14 @@
 Barley-Quad well-level loop bench
 
-* Each copy is the bias with its real well load, a qvco_core on its inductors. The loop is broken between
-* VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a current, copies 3 and 6 are closed.
-* Copies 4 to 6 hold the release timer at zero, so the well stage's gate filter stays bypassed and its
-* follower runs at its raised current.
-* VDDS is driven from a source at 98.7 % of VDD, the switched rail's mean level while the core oscillates
-* (bias_startup). With the header on instead, .op would put the core at its metastable DC point, where it draws
-* a different current and its rail drop moves with VWELL. That path (VWELL, core current, header drop, replica)
-* adds positive feedback below the filter corner which the running core does not have in that form, so the
-* operating point, the margins and the noise here are those of the loop around a fixed rail.
+* Copies 1 to 6 are the bias with its real well load, a qvco_core on its inductors, for the small-signal loop
+* gain. The loop is broken between VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a
+* current, copies 3 and 6 are closed. Copies 4 to 6 hold the release timer at zero, so the well stage's gate
+* filter stays bypassed and its follower runs at its raised current. Their switched rail comes from a source
+* at 98.7 % of VDD, because with the header on .op puts the core at its metastable rest, where the header
+* drop responds to VWELL as the running core's does not.
+* Copy T closes the loop through the real header and switched rail: ctrl, bias, core and inductors as in the
+* product, started from EN by the tanks' seeded noise. Once the core runs and the filter is released, a 5 mV
+* step between VLOOP and VSENSE shows the loop's step response with the running core in it.
 
 VS VDD 0 {vdd}
 REN VDD EN 1k
@@ -44,6 +44,34 @@ VT5 x5.x.tm 0 0
 X6 VDD EN VDDSS L6 L6 W6 D6 cell
 VT6 x6.x.tm 0 0
 
+* copy T, the loop through the real header
+.param code=8 vtune=0.9
+.subckt tcell VDD EN VLOOP VSENSE VWELL VDDS IP IN QP QN
+VMD VDD VDDB 0
+VMS VDDS VDDSB 0
+XCTRL VDD 0 EN 0 0 0 VDD IP IN QP QN ENB_I ENB_Q D0 D1 D2 D3 ctrl
+X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
+XC VDD 0 ENB_I ENB_Q VWELL VT D0 D1 D2 D3 IP IN QP QN VDDS qvco_core
+XLI IP IN ind_q10
+XLQ QP QN ind_q10
+VVT VT 0 {vtune}
+.ends
+VST VDDT 0 {vdd}
+RST VDDT VDDTR 0.1
+VENT ENTS 0 PWL(0 0 2n 0 2.1n {vdd})
+RENT ENTS ENT 1k
+XT VDDTR ENT LT ST WT DT IPT INT QPT QNT tcell
+VSTEP ST LT PWL(0 0 300n 0 300.1n 5m)
+INIPT IPT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+ININT INT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQPT QPT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQNT QNT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+
+* loop output's forward bias through a 2 ns filter, clear of the tank ripple on the rail
+ELT LTF 0 DT LT 1
+RLT LTF LTS 1k
+CLT LTS 0 2p
+
 * reference input for .noise
 VNIN NIN 0 DC 0 AC 1
 RNIN NIN 0 1k
@@ -54,10 +82,9 @@ op
 let fwd_v = v(d3) - v(w3)
 let fwd_bypassed_v = v(d6) - v(l6)
 let i_replica_ua = @m.x3.x.xmrn.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let p_bias_mw = (v.x3.vmd#branch * v(vdd) + v.x3.vms#branch * v(d3)) * 1e3
-let at_clamp = v(x3.x.y) gt (v(vdd) - 0.25)
+let p_bias_fixed_mw = (v.x3.vmd#branch * v(vdd) + v.x3.vms#branch * v(d3)) * 1e3
 let at_vdd = fwd_v lt 2e-3
-print fwd_v fwd_bypassed_v i_replica_ua p_bias_mw at_clamp at_vdd
+print fwd_v fwd_bypassed_v i_replica_ua p_bias_fixed_mw at_vdd
 
 * loop gain in both filter states, T = (Tv Ti - 1)/(Tv + Ti + 2)
 ac dec 20 1k 1g
@@ -72,22 +99,26 @@ let tlb = (tvb*tib - 1)/(tvb + tib + 2)
 let tdbb = db(tlb)
 let tphb = 180/pi*cph(tlb)
 meas ac dc_gain_db find tdb at=1e3
+meas ac dc_gain_bypassed_db find tdbb at=1e3
 meas ac ph_dc find tph at=1e3
-meas ac ugf when tdb=0 fall=1
-meas ac ph_ugf find tph at=ugf
 meas ac ph_dcb find tphb at=1e3
-meas ac ugfb when tdbb=0 fall=1
-meas ac ph_ugfb find tphb at=ugfb
-* phase taken from its low-frequency value, which is 0 for negative feedback
-let ugf_mhz = ugf/1e6
-let ugf_bypassed_mhz = ugfb/1e6
-let pm_released_deg = 180 + ph_ugf - ph_dc
-let pm_bypassed_deg = 180 + ph_ugfb - ph_dcb
-let pm_deg = pm_released_deg
-if pm_bypassed_deg < pm_released_deg
-  let pm_deg = pm_bypassed_deg
+
+* The loop rests on its clamp (or at VDD) where its gain at DC is below unity, and has no crossover then.
+let regulating = (dc_gain_db gt 0) * (dc_gain_bypassed_db gt 0)
+let at_clamp = (1 - regulating) * (1 - op1.at_vdd)
+print dc_gain_db dc_gain_bypassed_db at_clamp
+if regulating
+  meas ac ugf when tdb=0 fall=1
+  meas ac ph_ugf find tph at=ugf
+  meas ac ugfb when tdbb=0 fall=1
+  meas ac ph_ugfb find tphb at=ugfb
+  * phase taken from its low-frequency value, which is 0 for negative feedback
+  let ugf_mhz = ugf/1e6
+  let ugf_bypassed_mhz = ugfb/1e6
+  let pm_released_deg = 180 + ph_ugf - ph_dc
+  let pm_bypassed_deg = 180 + ph_ugfb - ph_dcb
+  print ugf_mhz ugf_bypassed_mhz pm_released_deg pm_bypassed_deg
 end
-print dc_gain_db ugf_mhz ugf_bypassed_mhz pm_released_deg pm_bypassed_deg pm_deg
 
 * noise at 1 MHz, filtered well level and loop output
 noise v(w3) VNIN lin 1 1meg 1meg
@@ -98,6 +129,41 @@ noise v(l3) VNIN lin 1 1meg 1meg
 setplot noise2
 let vloop_noise_nv = onoise_spectrum * 1e9
 print vloop_noise_nv
+
+* step response through the real header
+save v(lts) v(vddtr) v(dt) i(xt.vmd) i(xt.vms)
+tran 0.1n 400n 0 0.05n
+let p_bias_inst = (i(xt.vmd) * v(vddtr) + i(xt.vms) * v(dt)) * 1e3
+meas tran p_bias_mw avg p_bias_inst from=260n to=299n
+meas tran fwd_run_v avg v(lts) from=280n to=299n
+meas tran fwd_step_v avg v(lts) from=380n to=399n
+meas tran fwd_peak_v max v(lts) from=300n to=399n
+meas tran fwd_low_v min v(lts) from=300n to=399n
+let step_mv = (fwd_step_v - fwd_run_v)*1e3
+let overshoot_pct = 100*(fwd_peak_v - fwd_step_v)/(fwd_step_v - fwd_run_v)
+print p_bias_mw fwd_run_v step_mv overshoot_pct
+
+* phase margin from the overshoot of a second-order loop; without overshoot the damping is taken as 1 (76 deg)
+let step_pm_deg = 76.35
+let os_frac = overshoot_pct/100
+if ac1.regulating * (os_frac gt 0.001)
+  let ln_os = ln(os_frac)
+  let zeta = -ln_os/sqrt(pi^2 + ln_os^2)
+  if zeta lt 1
+    let step_pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+  end
+end
+print step_pm_deg
+if ac1.regulating
+  let pm_deg = ac1.pm_released_deg
+  if ac1.pm_bypassed_deg < pm_deg
+    let pm_deg = ac1.pm_bypassed_deg
+  end
+  if step_pm_deg < pm_deg
+    let pm_deg = step_pm_deg
+  end
+  print pm_deg
+end
 .endc
 
 .end

@@ -1,62 +1,76 @@
 Barley-Quad well-level start-up bench
 
-* Copy A is enabled at 5 ns with its supply up. Copy B has EN tied high and its supply ramped from 0 in 50 ns.
-* Each bias drives its real load: a qvco_core on its inductors whose header I opens with EN and header Q 10 ns
-* later, as ctrl does, so the replica sees the core's own switched rail. A current pulse starts core A, which
-* oscillates and rectifies into its wells; core B starts from the ramp.
-* Forward bias (VDDS - VWELL) and the loop output's forward (VDDS - VLOOP) are taken through 2 ns filters,
-* so that the tank ripple on VDDS does not enter the measures.
+.include $ROOT/spice/barley_quad.spice
+
+* Both copies are the whole product (ctrl, headers, bias, core, buffers into 100 fF), so the bias sees the
+* core's own switched rail and the ctrl's header sequence. Copy A is enabled at 5 ns with its supply up.
+* Copy B has EN tied high and its supply ramped from 0 in 50 ns. Only the tanks' seeded thermal noise
+* starts the cores, as in the start-up bench.
+* Forward bias (VDDS_I - VWELL) and the loop output's forward (VDDS_I - VLOOP) pass 2 ns filters, so
+* that the tank ripple on the switched rail stays out of the measures.
+
+.param code=8 vtune=0.9
 
 * copy A, from EN
 VSA SA 0 {vdd}
 RSA SA VDDA 0.1
+VMA VDDA VDDAM 0
 VENA ENAS 0 PWL(0 0 5n 0 5.1n {vdd})
 RENA ENAS ENA 1k
-VHIA HIAS 0 PWL(0 {vdd} 5.5n {vdd} 6n 0)
-RHIA HIAS ENBIA 200
-VHQA HQAS 0 PWL(0 {vdd} 15.5n {vdd} 16n 0)
-RHQA HQAS ENBQA 200
-VMA VDDA VDDAB 0
-VMSA VDDSA VDDSAB 0
-XA VDDAB 0 ENA VDDSAB VWA VLA VLA bias
-XCA VDDA 0 ENBIA ENBQA VWA VTA 0 0 0 0 IPA INA QPA QNA VDDSA qvco_core
-XLIA IPA INA ind_q10
-XLQA QPA QNA ind_q10
-VVTA VTA 0 0.9
-IKA IPA 0 PWL(0 0 6n 0 6.2n 100u 6.4n 0)
+RBA3 VDDA BA3 1k
+RBA0 BA0 0 1k
+VVTA VTAS 0 {vtune}
+RVTA VTAS VTA 1k
+XA VDDAM 0 ENA BA0 BA0 BA0 BA3 VTA IPAO QPAO INAO QNAO barley_quad
+CIPA IPAO 0 100f
+CINA INAO 0 100f
+CQPA QPAO 0 100f
+CQNA QNAO 0 100f
+INIPA xa.ip 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+ININA xa.in 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQPA xa.qp 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQNA xa.qn 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 
 * copy B, from a supply ramp with EN high
 VSB SB 0 PWL(0 0 5n 0 55n {vdd})
 RSB SB VDDB 0.1
 RENB VDDB ENB 1k
-RHIB 0 ENBIB 200
-RHQB 0 ENBQB 200
-XB VDDB 0 ENB VDDSB VWB VLB VLB bias
-XCB VDDB 0 ENBIB ENBQB VWB VTB 0 0 0 0 IPB INB QPB QNB VDDSB qvco_core
-XLIB IPB INB ind_q10
-XLQB QPB QNB ind_q10
-VVTB VTB 0 0.9
+RBB3 VDDB BB3 1k
+RBB0 BB0 0 1k
+VVTB VTBS 0 {vtune}
+RVTB VTBS VTB 1k
+XB VDDB 0 ENB BB0 BB0 BB0 BB3 VTB IPBO QPBO INBO QNBO barley_quad
+CIPB IPBO 0 100f
+CINB INBO 0 100f
+CQPB QPBO 0 100f
+CQNB QNBO 0 100f
+INIPB xb.ip 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+ININB xb.in 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQPB xb.qp 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
+INQNB xb.qn 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 
 * smoothed forward bias of the wells and of the loop output
-EFA FA 0 VDDSA VWA 1
+EFA FA 0 xa.vdds_i xa.vwell 1
 RFA FA FAS 1k
 CFA FAS 0 2p
-ELA LA 0 VDDSA VLA 1
+ELA LA 0 xa.vdds_i xa.vloop 1
 RLA LA LAS 1k
 CLA LAS 0 2p
-EFB FB 0 VDDSB VWB 1
+EFB FB 0 xb.vdds_i xb.vwell 1
 RFB FB FBS 1k
 CFB FBS 0 2p
-ELB LB 0 VDDSB VLB 1
+ELB LB 0 xb.vdds_i xb.vloop 1
 RLB LB LBS 1k
 CLB LBS 0 2p
 
-.save v(vdda) v(vddb) v(ena) v(fas) v(las) v(fbs) v(lbs) v(xa.bypg) v(xb.bypg) i(vma) i(vmsa)
+.save v(vdda) v(vddb) v(ena) v(fas) v(las) v(fbs) v(lbs) v(xa.xbias.bypg) v(xb.xbias.bypg) i(vma)
+
+.options klu
 
 .control
 tran 0.1n 300n 0 0.05n
 
-* bias current with EN low
+* supply current with EN low
 meas tran i_off_a avg i(vma) from=2n to=4.5n
 let i_off_ua = i_off_a*1e6
 
@@ -67,8 +81,8 @@ let en_half = vdd_end/2
 let rail_90 = 0.9*vdd_end
 meas tran t_en when v(ena)=$&en_half rise=1
 meas tran t_rail when v(vddb)=$&rail_90 rise=1
-meas tran t_rel_a when v(xa.bypg)=$&en_half rise=1
-meas tran t_rel_b when v(xb.bypg)=$&en_half rise=last
+meas tran t_rel_a when v(xa.xbias.bypg)=$&en_half rise=1
+meas tran t_rel_b when v(xb.xbias.bypg)=$&en_half rise=last
 meas tran fa_end avg v(fas) from=280n to=299n
 meas tran la_end avg v(las) from=280n to=299n
 meas tran fb_end avg v(fbs) from=280n to=299n
@@ -86,9 +100,14 @@ if t_settle_ramp_ns > t_settle_en_ns
   let t_settle_ns = t_settle_ramp_ns
 end
 
-* wells at their start level: last exit before the release from 10 mV of the loop's final value
-let before_a = time lt t_rel_a
-let err_wa = abs(v(fas) - la_end)*before_a
+* wells at their start level
+* The start level is the loop output's mean forward bias 20 to 30 ns after EN, before core I's own
+* swing moves the wells. The wells arrive at the last exit from 10 mV of it before 30 ns.
+let t_lvl0 = t_en + 20n
+let t_lvl1 = t_en + 30n
+meas tran start_level_v avg v(las) from=$&t_lvl0 to=$&t_lvl1
+let before_a = time lt t_lvl1
+let err_wa = abs(v(fas) - start_level_v)*before_a
 meas tran ta_start when err_wa=10m cross=last
 let t_start_ns = (ta_start - t_en)*1e9
 
@@ -107,7 +126,7 @@ let fwd_v = fa_end
 let fwd_ramp_v = fb_end
 meas tran fwd_peak_en_v max v(fas) from=$&t_en to=299n
 meas tran fwd_peak_ramp_v max v(fbs) from=$&t_rail to=299n
-print i_off_ua t_settle_en_ns t_settle_ramp_ns t_settle_ns t_start_ns release_error_mv release_error_ramp_mv wells_drift_mv fwd_v fwd_ramp_v fwd_peak_en_v fwd_peak_ramp_v
+print i_off_ua t_settle_en_ns t_settle_ramp_ns t_settle_ns start_level_v t_start_ns release_error_mv release_error_ramp_mv wells_drift_mv fwd_v fwd_ramp_v fwd_peak_en_v fwd_peak_ramp_v
 .endc
 
 .end

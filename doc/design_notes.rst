@@ -200,3 +200,15 @@ Wider phase-error spread and slower start at ss_cold
 ----------------------------------------------------
 
 The whole sign-off run after the seed switch, the tuning-node capacitor and the bias changes gave a phase-error sigma of 1.60 degrees over 25 of 30 samples at tt, against 1.10 degrees over 27 samples before, and 6 of 10 start-up samples at ss_cold started within the limit, against 7. Each change of the netlist reorders the kit's mismatch draws, so a sample number names a different draw in each circuit and samples cannot be compared one by one. Scratch runs of the first 13 samples of function at tt gave a sigma of 1.14 degrees before the seed switch and the tuning-node capacitor and 1.67 degrees after them, with the first bias (11 of the 13 samples measured in each), so the spread may come from removing the second coupling path through VTUNE, which also pulled the cores at tt. The anti-windup lowered the ss_cold clamp by 2 to 4 %, and the nominal start at ss_cold went from 79.5 to 81.6 ns (startup). The cause of the wider spread has not been isolated. It belongs to the phase-error work that follows.
+
+Clamp from a junction voltage and a resistor ratio
+--------------------------------------------------
+
+The clamp was the 4.8 uA difference of two mirrored currents, so its spread was that of the reference's own mirror (see "No start in three mismatch samples at ss_cold"). Attempt 6 built it from a pnp pair: an OTA forced the dVBE of one and eight units across four resistor units, and twice that current into 17 of 30 units set VBE less 8.5 dVBE across the whole string. Over 20 mismatch samples it gave a clamp sigma of 0.0167 V at ss_cold and 0.0091 V at ss, 85 C, a mean near 0.30 V at ss_cold and a DC forward bias at ss, 85 C of 0.062 V at +3 sigma (bias_level, scratch copy of commit 6721603 in /work/runs/bias/level_pnp_pair_sscold).
+
+The kept circuit runs both pnp stacks from copies of the reference current and uses one OTA, which holds the node x at e2. R1 from x to VSS carries e2 / R1 and R2 from e1 brings dVBE / R2 into x, so the clamp current is VBE less R1/R2 times dVBE over R1, formed in one node. The OTA's Miller capacitor sits across XPO because x carries its own pole near 30 MHz. Over 20 mismatch samples the clamp sigma is 0.0213 V at ss_cold and 0.0080 V at ss, 85 C, the clamp mean at ss_cold is about 0.37 V (0.336 to 0.415 V) and the forward bias at ss, 85 C is 0.052 V at +3 sigma (bias_level in /work/runs/bias/level_rework_sscold). At tt the figures are 0.0152 V, 0.0071 V and 0.046 V, and at ff_hot 0.0071 V and 0.0005 V (level_tt, level_ffhot). It was kept over attempt 6 because its -3 sigma end at ss_cold sits near 0.31 V, against about 0.26 V, and its hot end is lower. The copy into the well stage still adds up to 33 mV at ss_cold (well_copy_error_mv, sigma 15 mV).
+
+Clamp and wells late after EN
+-----------------------------
+
+With the real ctrl and headers in bias_startup, the loop output's forward bias 20 to 30 ns after EN is still 0 V at ss_cold (start_level_v -0.0014 V), and the loop settles only 281 ns after EN (/work/runs/bias/startup_real_ss_cold). A scratch run of one copy without buffers at ss_cold, no mismatch, shows three causes (/work/runs/bias/scratch_start). The start-up node su falls only about 30 ns after EN although the reference runs at 6 ns, because XMS3 discharges the MIM kick slowly at ss_cold, so the hold on the loop output and the wells is released only at 33 ns. The clamp's OTA slews: x passes e2 (0.82 V) at about 50 ns and overshoots to 1.03 V at 70 ns, so cl reaches 0.93 V and the loop output 0.95 V of forward bias 50 ns after EN. The wells then follow through the well stage's gate, which is charged by the copied loop current, and reach 0.44 V at 60 ns. The same bench from the supply ramp leaves the wells at 0.57 V of forward bias at 300 ns while the loop output rests at 0.07 V. This is open.

@@ -30,7 +30,7 @@ XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 XMK2 pg su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * not-ready flag
-* nrdy is su delayed by about 10 ns. The reference now starts within about 10 ns, so at tt the flag never rises.
+* su delayed by about 10 ns
 XRD su sud VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCD1 VSS sud VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XID1P sudb sud VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -87,9 +87,7 @@ XMBP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.
 XMYD y enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * anti-windup
-* Hold y within one PMOS drop of the clamp gate, so y cannot wind up to the rail while the output waits for the clamp.
-* The well on VDD raises that drop by body effect, so the leakage at the working point moves the loop's level by under 1 mV.
-* W 2 sinks the target's start-up excess within about 0.3 V above cl at tt.
+* Holds y within one PMOS drop of cl. The well on VDD keeps its leakage at the working point under 1 mV of level.
 XAW y cl VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp reference
@@ -108,8 +106,7 @@ XQ2g VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * clamp current
-* The OTA holds x at e2. R1 to VSS takes e2 / R1 and R2 brings dVBE / R2 in from e1, so XPO supplies
-* (VBE - (1 + R1/R2) dVBE) / R1, a CTAT less a PTAT share formed in one node from matched units.
+* The OTA holds x at e2, so XPO supplies (VBE - (R1/R2) dVBE) / R1 through R1 (620 units) and R2 (60 units).
 XOT ot ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XOA po e2 ot VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XOB od x ot VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -163,9 +160,8 @@ XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMCLR cl enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loop output
-* An eighth of the well stage, so the loop sees only the replica wells and its output pole sits far above the
-* unity-gain frequency. The clamp is R times the limiter current, referred to the switched rail.
-* The switch's n-well is on VDD. On VDDS its drain would forward-bias into the floating rail while the output is held at VDD.
+* An eighth of the well stage, so its pole sits far above the unity-gain frequency.
+* The switch's n-well is on VDD, because on VDDS its drain would forward-bias into the floating rail.
 XRSL ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.74 ps=3.74
 XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -178,17 +174,14 @@ XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMSC xp y sc VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.8 nf=1 ad=1.682 as=1.682 pd=12.38 ps=12.38
 * W 16 keeps the mirror in saturation at the clamp current of ss_cold
-* XMPK holds the diode's drain about one PMOS threshold above ground, near n1, so both mirror halves see the
-* same drain voltage. Without it the wells sat 16 mV short of the loop output at ss_cold, where the diode's drain
-* was 0.6 V below n1. At W 8 its drop stays near that threshold up to the clamp current of ss_cold.
+* XMPK holds the diode's drain one PMOS threshold above ground, near n1, so both halves see the same drain voltage.
 XMPD xd xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XMPK xp VSS xd VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPM n1 xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * well-stage gate driver
-* The native follower closes a local loop around XMDW, so gw is low-impedance and charges the filter capacitor
-* in a few ns while the bypass is closed. Its sink is raised about thirtyfold while bypassed by a switch in
-* triode. The follower's current does not set gw, so switching it off moves nothing.
+* The native follower makes gw low-impedance, so the filter capacitor charges in a few ns while bypassed.
+* Its sink is raised about thirtyfold until the release. Its current does not set gw.
 XMDW n1 gw VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFE fd enb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF fd n1 gw VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
@@ -230,8 +223,7 @@ XTPf6 gw bypg f6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as
 
 * well stage
 * eight units of XMDW into an eighth of the loop's resistor, so the wells sit at the loop's own forward bias
-* The sinks set most of the filtered level's noise. L 8 (with XMDW to match) takes 18.6 nV per root Hz at ss_cold
-* to 13.5 nV, half of it flicker, and L 12 slowed the wells at the release.
+* L 8 (XMDW to match) sets most of the filtered level's noise
 XMW1 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW3 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -252,7 +244,8 @@ XRWS rw runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=2 ad=1.949 as=3.
 XMWW VWELL run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * release timer
-* About 150 ns from the end of nrdy at tt, after the wells have settled at every corner. Both reset devices discharge the timer at once when EN falls or the reference restarts.
+* about 150 ns from the end of nrdy at tt, after the wells have settled at every corner
+* Both resets discharge the timer at once when EN falls or the reference restarts.
 XTP1 tp1 runb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP2 tp2 nrdy tp1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=420
