@@ -6,9 +6,7 @@ Barley-Quad well-level loop bench
 * filter stays bypassed and its follower runs at its raised current. Their switched rail comes from a source
 * at 98.7 % of VDD, because with the header on .op puts the core at its metastable rest, where the header
 * drop responds to VWELL as the running core's does not.
-* Copy T closes the loop through the real header and switched rail: ctrl, bias, core and inductors as in the
-* product, started from EN by the tanks' seeded noise. Once the core runs and the filter is released, a 5 mV
-* step between VLOOP and VSENSE shows the loop's step response with the running core in it.
+* The loop through the real header and the running core is stepped in bias_header.
 
 VS VDD 0 {vdd}
 REN VDD EN 1k
@@ -43,34 +41,6 @@ IINJ5 0 S5 DC 0 AC 1
 VT5 x5.x.tm 0 0
 X6 VDD EN VDDSS L6 L6 W6 D6 cell
 VT6 x6.x.tm 0 0
-
-* copy T, the loop through the real header
-.param code=8 vtune=0.9
-.subckt tcell VDD EN VLOOP VSENSE VWELL VDDS IP IN QP QN
-VMD VDD VDDB 0
-VMS VDDS VDDSB 0
-XCTRL VDD 0 EN 0 0 0 VDD IP IN QP QN ENB_I ENB_Q D0 D1 D2 D3 ctrl
-X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
-XC VDD 0 ENB_I ENB_Q VWELL VT D0 D1 D2 D3 IP IN QP QN VDDS qvco_core
-XLI IP IN ind_q10
-XLQ QP QN ind_q10
-VVT VT 0 {vtune}
-.ends
-VST VDDT 0 {vdd}
-RST VDDT VDDTR 0.1
-VENT ENTS 0 PWL(0 0 2n 0 2.1n {vdd})
-RENT ENTS ENT 1k
-XT VDDTR ENT LT ST WT DT IPT INT QPT QNT tcell
-VSTEP ST LT PWL(0 0 300n 0 300.1n 5m)
-INIPT IPT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
-ININT INT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
-INQPT QPT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
-INQNT QNT 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
-
-* loop output's forward bias through a 2 ns filter, clear of the tank ripple on the rail
-ELT LTF 0 DT LT 1
-RLT LTF LTS 1k
-CLT LTS 0 2p
 
 * reference input for .noise
 VNIN NIN 0 DC 0 AC 1
@@ -130,37 +100,10 @@ setplot noise2
 let vloop_noise_nv = onoise_spectrum * 1e9
 print vloop_noise_nv
 
-* step response through the real header
-save v(lts) v(vddtr) v(dt) i(xt.vmd) i(xt.vms)
-tran 0.1n 400n 0 0.05n
-let p_bias_inst = (i(xt.vmd) * v(vddtr) + i(xt.vms) * v(dt)) * 1e3
-meas tran p_bias_mw avg p_bias_inst from=260n to=299n
-meas tran fwd_run_v avg v(lts) from=280n to=299n
-meas tran fwd_step_v avg v(lts) from=380n to=399n
-meas tran fwd_peak_v max v(lts) from=300n to=399n
-meas tran fwd_low_v min v(lts) from=300n to=399n
-let step_mv = (fwd_step_v - fwd_run_v)*1e3
-let overshoot_pct = 100*(fwd_peak_v - fwd_step_v)/(fwd_step_v - fwd_run_v)
-print p_bias_mw fwd_run_v step_mv overshoot_pct
-
-* phase margin from the overshoot of a second-order loop; without overshoot the damping is taken as 1 (76 deg)
-let step_pm_deg = 76.35
-let os_frac = overshoot_pct/100
-if ac1.regulating * (os_frac gt 0.001)
-  let ln_os = ln(os_frac)
-  let zeta = -ln_os/sqrt(pi^2 + ln_os^2)
-  if zeta lt 1
-    let step_pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-  end
-end
-print step_pm_deg
 if ac1.regulating
   let pm_deg = ac1.pm_released_deg
   if ac1.pm_bypassed_deg < pm_deg
     let pm_deg = ac1.pm_bypassed_deg
-  end
-  if step_pm_deg < pm_deg
-    let pm_deg = step_pm_deg
   end
   print pm_deg
 end

@@ -1,13 +1,20 @@
 Barley-Quad well-level start-up bench
 
-.include $ROOT/spice/barley_quad.spice
-
-* Both copies are the whole product (ctrl, headers, bias, core, buffers into 100 fF), so the bias sees the
-* core's own switched rail and the ctrl's header sequence. Copy A is enabled at 5 ns with its supply up.
-* Copy B has EN tied high and its supply ramped from 0 in 50 ns. Only the tanks' seeded thermal noise
-* starts the cores, as in the start-up bench.
+* Each copy is the product without its output buffers (ctrl, headers, bias, core and inductors), so the
+* bias sees the core's own switched rail and the ctrl's header sequence. The buffers only load the tanks,
+* and their rail-to-rail edges set most of the time steps, so they are left out here and kept in the
+* start-up bench. Copy A is enabled at 5 ns with its supply up. Copy B has EN tied high and its supply
+* ramped from 0 in 50 ns. Only the tanks' seeded thermal noise starts the cores, as in the start-up bench.
 * Forward bias (VDDS_I - VWELL) and the loop output's forward (VDDS_I - VLOOP) pass 2 ns filters, so
 * that the tank ripple on the switched rail stays out of the measures.
+
+.subckt chain VDD VSS EN B0 B1 B2 B3 VTUNE
+XCTRL VDD VSS EN B0 B1 B2 B3 IP IN QP QN ENB_I ENB_Q D0 D1 D2 D3 ctrl
+XBIAS VDD VSS EN VDDS_I VWELL VLOOP VLOOP bias
+XCORE VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
+XLI IP IN ind_q10
+XLQ QP QN ind_q10
+.ends chain
 
 .param code=8 vtune=0.9
 
@@ -21,11 +28,7 @@ RBA3 VDDA BA3 1k
 RBA0 BA0 0 1k
 VVTA VTAS 0 {vtune}
 RVTA VTAS VTA 1k
-XA VDDAM 0 ENA BA0 BA0 BA0 BA3 VTA IPAO QPAO INAO QNAO barley_quad
-CIPA IPAO 0 100f
-CINA INAO 0 100f
-CQPA QPAO 0 100f
-CQNA QNAO 0 100f
+XA VDDAM 0 ENA BA0 BA0 BA0 BA3 VTA chain
 INIPA xa.ip 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 ININA xa.in 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 INQPA xa.qp 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
@@ -39,11 +42,7 @@ RBB3 VDDB BB3 1k
 RBB0 BB0 0 1k
 VVTB VTBS 0 {vtune}
 RVTB VTBS VTB 1k
-XB VDDB 0 ENB BB0 BB0 BB0 BB3 VTB IPBO QPBO INBO QNBO barley_quad
-CIPB IPBO 0 100f
-CINB INBO 0 100f
-CQPB QPBO 0 100f
-CQNB QNBO 0 100f
+XB VDDB 0 ENB BB0 BB0 BB0 BB3 VTB chain
 INIPB xb.ip 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 ININB xb.in 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)
 INQPB xb.qp 0 DC 0 TRRANDOM(2 50p 0 0.67u 0)

@@ -212,3 +212,27 @@ Clamp and wells late after EN
 -----------------------------
 
 With the real ctrl and headers in bias_startup, the loop output's forward bias 20 to 30 ns after EN is still 0 V at ss_cold (start_level_v -0.0014 V), and the loop settles only 281 ns after EN (/work/runs/bias/startup_real_ss_cold). A scratch run of one copy without buffers at ss_cold, no mismatch, shows three causes (/work/runs/bias/scratch_start). The start-up node su falls only about 30 ns after EN although the reference runs at 6 ns, because XMS3 discharges the MIM kick slowly at ss_cold, so the hold on the loop output and the wells is released only at 33 ns. The clamp's OTA slews: x passes e2 (0.82 V) at about 50 ns and overshoots to 1.03 V at 70 ns, so cl reaches 0.93 V and the loop output 0.95 V of forward bias 50 ns after EN. The wells then follow through the well stage's gate, which is charged by the copied loop current, and reach 0.44 V at 60 ns. The same bench from the supply ramp leaves the wells at 0.57 V of forward bias at 300 ns while the loop output rests at 0.07 V. This is open.
+
+Clamp amplifier stability
+-------------------------
+
+The clamp and the wells late after EN, and the supply ramp that left the wells at 0.57 V of forward bias while the loop output read 0.07 V, had one cause beyond the start-up node: the clamp's OTA loop was unstable. Broken at the gate of XOB (AC from the operating point of the bias alone), it had -10.5 degrees of margin at 20 MHz at ss_cold and -2.9 degrees at 12.8 MHz at tt, with 37 and 27 dB of gain at DC. In transient the bias alone never settled: x, po and cl swung in a limit cycle of about 100 ns (cl 0.57 to 0.97 V at ss_cold against 0.78 V at the operating point), and the loop output followed cl between VDDS and 0.9 V of forward bias. The DC figures of bias_level come from an operating point, so they never showed it. The second stage (XPO into R1 and R2) has a gain of only about two, so the Miller capacitor gives little pole splitting and its right-half-plane zero, near 16 MHz, sits at the crossover. Four times the Miller capacitor gave -4 degrees, 1.8 pF from x to VSS -12 degrees, and 1.8 pF from po to VDD +7 degrees. A resistor in series with the Miller capacitor (XRZ, res_high_po W 0.35 L 120, about twice 1/gm of XPO) gives 70 degrees at 17.5 MHz at ss_cold and 63 degrees at 6.8 MHz at tt (L 80 gave 66 and 48 degrees). At ff_hot the clamp carries almost no current and the loop has no gain above 0 dB. In transient the clamp now settles within about 100 ns of EN at ss_cold and tt (scratch runs in /work/runs/bias/s2, folders ac_*, al_* and m_al_*). The resistor changes no operating point, so the clamp's spread rows stand.
+
+Start-up node released by the reference's current
+-------------------------------------------------
+
+During the supply ramp with EN high, XMS2 held su at the rail, and at ss_cold the kick then held itself: XMK1 pins ng at su less a threshold, about 0.6 V, where XMS3 (gate on ng) conducts too little to pull su down, while XMK2 holds pg at the same 0.6 V. The reference stayed in that state for the whole 300 ns of a scratch run, the hold on the loop output and the wells was never released, and the holds fought the loop and the well stage (/work/runs/bias/s2/ramp_ss). A full-swing su from EN deadlocks the same way after an EN edge. su is now the NOR of EN's complement and a trip node sdx, which a copy of the reference's PMOS current (XMS3, gate pg) raises against a 600 um res_high_po. The kick drives pg down, so it trips the copy as soon as the mirrors conduct, and the reference then reaches its operating point from above, where no other stable state lies. su falls 6.5, 3.5 and 2 ns after EN at ss_cold, tt and ff_hot, and before the supply reaches its level on the ramp (scratch runs k1_ss, k1_tt, k1_ff, k1_ramp).
+
+Start-up presets that were not kept
+-----------------------------------
+
+With the start-up node and the clamp loop mended, the loop output still passes 0.94 V of forward bias for about 20 ns after the hold releases at ss_cold, because x is still below e2 at the release and the OTA drives po 0.3 V below its level, so cl overshoots to 1.03 V. These presets were tried in scratch runs at ss_cold (/work/runs/bias/s2, folders e*, f*, g*, h*, n* and p*) and undone:
+
+- Charging e1 and e2 from VDD while su is high puts them at their level 3 ns after EN, but they overshoot by 50 mV and relax after su falls, so the OTA sees x low at the release all the same.
+- Holding x at e2 through a transmission gate while su (or su and its delayed copy) is high leaves x 0.1 to 0.2 V short, because po's preset step pulls x through the Miller capacitor, and the same overshoot follows.
+- Tying po to pg loads the reference's gate with po's 0.5 pF and slows the reference, and without that tie po floats above VDD through the Miller capacitor as x rises.
+- Three times the OTA's tail current leaves only 49 degrees of margin at ss_cold (AC), so it was not run in transient with the resistor in place.
+- Releasing the hold only when the delayed copy of su falls, 6 ns later, leaves the overshoot where it was, 28 to 45 ns after EN.
+
+A clamp that is at its level when the hold releases needs x and po preset together, with e2 already settled, which the reference's 3 uA at ss_cold does not allow within a few nanoseconds. This is open.
+

@@ -205,8 +205,8 @@ Revision 3 of the plan followed the landing that closed the sense and the well l
    * - R20
      - bias_startup switched the headers by ideal sources with an ideal kick, and bias_loop fed the switched rail from an ideal source, so the loop through core current and header drop was in no stability run.
      - risks rows
-     - The real ctrl and headers in bias_startup, the real header in bias_loop at tt and ss_cold, at_clamp from the loop gain.
-     - bias_startup and bias_loop.
+     - The real ctrl and headers in bias_startup, a step through the real header in bias_header at tt and ss_cold, at_clamp from the loop gain.
+     - bias_startup, bias_loop and bias_header.
    * - R21
      - A function sample whose wells still move gave no figure, so the phase error was read on 25 of 30 samples, and the window opened later at 1.62 V than elsewhere.
      - blocks a row

@@ -20,11 +20,15 @@ XMDP1 pg EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 XMDN1 ng enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* su stays high until the reference carries about a third of its current; the MIM from EN lifts it at once on an EN edge
-XMS2 su enb VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3 su ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMSR su enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCSU EN su sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* su is high while EN is high and the reference's PMOS mirror carries less than about a sixth of its current.
+* The trip reads the PMOS side, which the kick drives, so a kick that pins ng at su less a threshold cannot hold itself.
+XMS3 sdx pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* about 1 uA at the inverter's threshold, against twice the reference current in XMS3 once it runs
+XRSU sdx VSS VSS sky130_fd_pr__res_high_po W=0.35 L=600
+XSUA sup sdx VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSUB su enb sup VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSUC su sdx VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUD su enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XMK1 alone follows su and fades as ng rises; pulling pg down as well turns the PMOS mirrors on hard until su falls.
 XMK2 pg su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -116,7 +120,10 @@ XOLB od od VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=1
 XPOS po su pg VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQDO po EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Miller capacitor across XPO, because x carries its own pole near 30 MHz
-XCM po x sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* XRZ (about 50 kOhm, twice 1/gm of XPO) moves the capacitor's zero into the left half-plane. Without it the
+* second stage's gain of about two lets the zero near 16 MHz take the loop to -10 deg of margin at ss_cold.
+XCM po xz sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XRZ xz x VSS sky130_fd_pr__res_high_po W=0.35 L=120
 XPO x po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPO2 cl po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=3 ad=2.32 as=2.32 pd=12.58 ps=12.58
 XR2a e1 rb1 VSS sky130_fd_pr__res_high_po W=1 L=20
