@@ -236,3 +236,46 @@ With the start-up node and the clamp loop mended, the loop output still passes 0
 
 A clamp that is at its level when the hold releases needs x and po preset together, with e2 already settled, which the reference's 3 uA at ss_cold does not allow within a few nanoseconds. This is open.
 
+Bias benches after the second round
+-----------------------------------
+
+With the trip from the PMOS side and the series resistor, bias_startup gives the figures below (commit 68562d0, /work/runs/bias/bstart_r2_tt, bstart_r2_ss_cold and bstart_r2_ff_hot, no mismatch). The wells and the loop output now agree after the supply ramp at ss_cold (0.361 and 0.365 V of forward bias, against 0.57 and 0.07 V before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop settled after EN (ns)
+     - After the ramp (ns)
+     - Wells, loop output at rest (V)
+     - Release error, EN and ramp (mV)
+     - Forward bias 20 to 30 ns after EN (V)
+   * - tt
+     - 91.7
+     - 119.5
+     - 0.093, 0.096
+     - 1.1, 42.3
+     - 0.329
+   * - ss_cold
+     - 162.3
+     - 125.9
+     - 0.362, 0.365
+     - 0.5, 1.3
+     - 0.922
+   * - ff_hot
+     - 11.5
+     - before the rail
+     - 0.001, 0.000
+     - 0.3, 0.4
+     - 0.000
+
+Two faults remain. The loop output passes 0.92 V of forward bias 20 to 30 ns after EN at ss_cold (see "Start-up presets that were not kept"), so start_level_v reads that overshoot and not the clamp. After the supply ramp at tt the clamp's x comes down to e2 only through R1 and R2, because XPO can only source, so cl sits 0.14 V low until about 150 ns, the loop output settles at 169 ns and the bypass opens at 191 ns, before the wells have followed (release_error_ramp_mv 42.3). A faster discharge of x, or a release timer that starts from the clamp's settling, would mend it. This is open.
+
+The step through the real header (bias_header, same commit) gives 4.78 mV for the 5 mV step at tt with 0.5 % overshoot, 0.07 mV left over the last 30 ns and 72 degrees from the overshoot. At ss_cold and ff_hot the loop rests on its clamp and at VDD, and the step moves the loop output by 0.010 mV and 0.000 mV with no ringing (0.0006 mV left). The bias draws 0.416, 0.530 and 0.487 mW at tt, ss_cold and ff_hot while the core runs. bias_loop at tt gives 86.9 degrees at 46.8 MHz and 10.6 nV per root Hz on the filtered level (/work/runs/bias/loop_r2_tt). The two copies of bias_header share the tanks' noise through current-controlled sources, because a noise voltage fed to both through transconductances failed to converge at the EN edge at ss_cold.
+
+bias_startup now leaves out the output buffers, whose rail-to-rail edges set most of its time steps, and took 287 to 321 s a corner against 536 s before (wall time with other runs on the machine). bias_header took 144 to 206 s a corner.
+
+startup at ss_cold over two samples (/work/runs/bias/startup_r2_ss_cold) gives t90 of 98.9 and 160.05 ns (the second never settles within the run), growth_per_ns of 1.19 to 1.25, q_release_ns of 45.4 ns against 67.9 to 69.0 ns before the change (/work/runs/bias/startup2_ss_cold), and a least lag of -179.1 to -176.3 degrees, so core Q still passes through antiphase after its release in both samples. The core's own release changes are not in this branch.
+
+The new devices reorder the kit's mismatch draws, although the operating point without mismatch is the same to seven digits (cl 0.7782 V, po 0.8032 V at ss_cold). bias_level at ss_cold then gives a clamp sigma of 0.0362 V over 20 samples and 0.0306 V over 40 samples (limit 0.04), 0.0086 and 0.0075 V at 85 C (limit 0.017), and a forward bias at ss, 85 C of 0.036 and 0.033 V at +3 sigma (/work/runs/bias/level_r2_ss_cold, level_r2_ss_cold_40). The 0.0213 V of the first round was a favourable draw of 20, so the cold clamp has less margin than it seemed.
+
