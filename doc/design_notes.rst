@@ -233,8 +233,9 @@ With the start-up node and the clamp loop mended, the loop output still passes 0
 - Tying po to pg loads the reference's gate with po's 0.5 pF and slows the reference, and without that tie po floats above VDD through the Miller capacitor as x rises.
 - Three times the OTA's tail current leaves only 49 degrees of margin at ss_cold (AC), so it was not run in transient with the resistor in place.
 - Releasing the hold only when the delayed copy of su falls, 6 ns later, leaves the overshoot where it was, 28 to 45 ns after EN.
+- With e1 and e2 charged while su is high, x held at e2 by a 32 um switch and po held at pg until the delayed copy of su falls, x, e2, po and cl all stand within 25 mV of their levels 16 ns after EN. x then falls 0.1 V within 2 ns of the release all the same. The node between the Miller capacitor and XRZ sits at -0.5 to -0.7 V, because po falls from VDD to pg after EN, and through XRZ it pulls x down once the switch opens. The OTA's mirror node od also starts near 1.5 V against 0.64 V, and its 0.55 pF of gate charges at half the tail current, about 80 ns. Holding that Miller node at x and od at pg as well lengthened the kick to 12 ns, because the extra charge loads pg, and set the clamp swinging again for 100 ns (scratch runs q1 to q7).
 
-A clamp that is at its level when the hold releases needs x and po preset together, with e2 already settled, which the reference's 3 uA at ss_cold does not allow within a few nanoseconds. This is open.
+A clamp that is at its level when the hold releases needs x, po, the Miller node and the mirror node od preset together, from sources that do not load pg, with e2 already settled. This is open.
 
 Bias benches after the second round
 -----------------------------------
