@@ -280,3 +280,5 @@ startup at ss_cold over two samples (/work/runs/bias/startup_r2_ss_cold) gives t
 
 The new devices reorder the kit's mismatch draws, although the operating point without mismatch is the same to seven digits (cl 0.7782 V, po 0.8032 V at ss_cold). bias_level at ss_cold then gives a clamp sigma of 0.0362 V over 20 samples and 0.0306 V over 40 samples (limit 0.04), 0.0086 and 0.0075 V at 85 C (limit 0.017), and a forward bias at ss, 85 C of 0.036 and 0.033 V at +3 sigma (/work/runs/bias/level_r2_ss_cold, level_r2_ss_cold_40). The 0.0213 V of the first round was a favourable draw of 20, so the cold clamp has less margin than it seemed.
 
+The restart bench at ss_cold gives t90 of 80.2 ns after a 100 ns EN low (71.6 ns before) with a least lag of -173.0 degrees (/work/runs/bias/restart_r2_ss_cold), and function at tt gives 90.30, 90.17 and 90.64 degrees at 27, 85 and -40 C, 18.01 mW and a well drift of 0.33 to 0.52 mV in the window (/work/runs/bias/function_r2_tt).
+
