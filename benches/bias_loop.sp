@@ -1,14 +1,12 @@
 Barley-Quad well-level loop bench
 
-* Each copy is the bias with its real well load, a qvco_core on its inductors. The loop is broken between
-* VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a current, copies 3 and 6 are closed.
-* Copies 4 to 6 hold the release timer at zero, so the well stage's gate filter stays bypassed and its
-* follower runs at its raised current.
-* VDDS is driven from a source at 98.7 % of VDD, the switched rail's mean level while the core oscillates
-* (bias_startup). With the header on instead, .op would put the core at its metastable DC point, where it draws
-* a different current and its rail drop moves with VWELL. That path (VWELL, core current, header drop, replica)
-* adds positive feedback below the filter corner which the running core does not have in that form, so the
-* operating point, the margins and the noise here are those of the loop around a fixed rail.
+* Copies 1 to 6 are the bias with its real well load, a qvco_core on its inductors, for the small-signal loop
+* gain. The loop is broken between VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a
+* current, copies 3 and 6 are closed. Copies 4 to 6 hold the release timer at zero, so the well stage's gate
+* filter stays bypassed and its follower runs at its raised current. Their switched rail comes from a source
+* at 98.7 % of VDD, because with the header on .op puts the core at its metastable rest, where the header
+* drop responds to VWELL as the running core's does not.
+* The loop through the real header and the running core is stepped in bias_header.
 
 VS VDD 0 {vdd}
 REN VDD EN 1k
@@ -54,10 +52,9 @@ op
 let fwd_v = v(d3) - v(w3)
 let fwd_bypassed_v = v(d6) - v(l6)
 let i_replica_ua = @m.x3.x.xmrn.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let p_bias_mw = (v.x3.vmd#branch * v(vdd) + v.x3.vms#branch * v(d3)) * 1e3
-let at_clamp = v(x3.x.y) gt (v(vdd) - 0.25)
+let p_bias_fixed_mw = (v.x3.vmd#branch * v(vdd) + v.x3.vms#branch * v(d3)) * 1e3
 let at_vdd = fwd_v lt 2e-3
-print fwd_v fwd_bypassed_v i_replica_ua p_bias_mw at_clamp at_vdd
+print fwd_v fwd_bypassed_v i_replica_ua p_bias_fixed_mw at_vdd
 
 * loop gain in both filter states, T = (Tv Ti - 1)/(Tv + Ti + 2)
 ac dec 20 1k 1g
@@ -72,22 +69,26 @@ let tlb = (tvb*tib - 1)/(tvb + tib + 2)
 let tdbb = db(tlb)
 let tphb = 180/pi*cph(tlb)
 meas ac dc_gain_db find tdb at=1e3
+meas ac dc_gain_bypassed_db find tdbb at=1e3
 meas ac ph_dc find tph at=1e3
-meas ac ugf when tdb=0 fall=1
-meas ac ph_ugf find tph at=ugf
 meas ac ph_dcb find tphb at=1e3
-meas ac ugfb when tdbb=0 fall=1
-meas ac ph_ugfb find tphb at=ugfb
-* phase taken from its low-frequency value, which is 0 for negative feedback
-let ugf_mhz = ugf/1e6
-let ugf_bypassed_mhz = ugfb/1e6
-let pm_released_deg = 180 + ph_ugf - ph_dc
-let pm_bypassed_deg = 180 + ph_ugfb - ph_dcb
-let pm_deg = pm_released_deg
-if pm_bypassed_deg < pm_released_deg
-  let pm_deg = pm_bypassed_deg
+
+* The loop rests on its clamp (or at VDD) where its gain at DC is below unity, and has no crossover then.
+let regulating = (dc_gain_db gt 0) * (dc_gain_bypassed_db gt 0)
+let at_clamp = (1 - regulating) * (1 - op1.at_vdd)
+print dc_gain_db dc_gain_bypassed_db at_clamp
+if regulating
+  meas ac ugf when tdb=0 fall=1
+  meas ac ph_ugf find tph at=ugf
+  meas ac ugfb when tdbb=0 fall=1
+  meas ac ph_ugfb find tphb at=ugfb
+  * phase taken from its low-frequency value, which is 0 for negative feedback
+  let ugf_mhz = ugf/1e6
+  let ugf_bypassed_mhz = ugfb/1e6
+  let pm_released_deg = 180 + ph_ugf - ph_dc
+  let pm_bypassed_deg = 180 + ph_ugfb - ph_dcb
+  print ugf_mhz ugf_bypassed_mhz pm_released_deg pm_bypassed_deg
 end
-print dc_gain_db ugf_mhz ugf_bypassed_mhz pm_released_deg pm_bypassed_deg pm_deg
 
 * noise at 1 MHz, filtered well level and loop output
 noise v(w3) VNIN lin 1 1meg 1meg
@@ -98,6 +99,14 @@ noise v(l3) VNIN lin 1 1meg 1meg
 setplot noise2
 let vloop_noise_nv = onoise_spectrum * 1e9
 print vloop_noise_nv
+
+if ac1.regulating
+  let pm_deg = ac1.pm_released_deg
+  if ac1.pm_bypassed_deg < pm_deg
+    let pm_deg = ac1.pm_bypassed_deg
+  end
+  print pm_deg
+end
 .endc
 
 .end

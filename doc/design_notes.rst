@@ -300,3 +300,85 @@ First stage at core Q's release
 -------------------------------
 
 At ff_hot the Q buffers' input X reaches 2.20 V 7.7 ns after EN (2.31 V before the quiet rails), and the buffers read 2.40 V at ff, -40 C and 2.23 V at tt (function, nominal). Those two figures have not been traced to a device. Core Q's header closes there, 2 ns after the preset pulse has ended, and tank Q's common mode steps from 0.4 to 1.0 V. The coupling MIM passes 0.8 of that step to X on top of the swing, and the self-bias takes about 12 ns to bring X back. The I buffers see the same step at core I's header 0.4 ns after EN, inside the preset pulse, and their X stays within the supply once ENL rises fast enough: with a 1 um local pull-up the footers were still off at the step and X reached 2.43 V. This exposure belongs to the core's start. A core Q header that closes with core I's puts the step inside the preset pulse.
+
+Clamp from a junction voltage and a resistor ratio
+--------------------------------------------------
+
+The clamp was the 4.8 uA difference of two mirrored currents, so its spread was that of the reference's own mirror (see "No start in three mismatch samples at ss_cold"). Attempt 6 built it from a pnp pair: an OTA forced the dVBE of one and eight units across four resistor units, and twice that current into 17 of 30 units set VBE less 8.5 dVBE across the whole string. Over 20 mismatch samples it gave a clamp sigma of 0.0167 V at ss_cold and 0.0091 V at ss, 85 C, a mean near 0.30 V at ss_cold and a DC forward bias at ss, 85 C of 0.062 V at +3 sigma (bias_level, scratch copy of commit 6721603 in /work/runs/bias/level_pnp_pair_sscold).
+
+The kept circuit runs both pnp stacks from copies of the reference current and uses one OTA, which holds the node x at e2. R1 from x to VSS carries e2 / R1 and R2 from e1 brings dVBE / R2 into x, so the clamp current is VBE less R1/R2 times dVBE over R1, formed in one node. The OTA's Miller capacitor sits across XPO because x carries its own pole near 30 MHz. Over 20 mismatch samples the clamp sigma is 0.0213 V at ss_cold and 0.0080 V at ss, 85 C, the clamp mean at ss_cold is about 0.37 V (0.336 to 0.415 V) and the forward bias at ss, 85 C is 0.052 V at +3 sigma (bias_level in /work/runs/bias/level_rework_sscold). At tt the figures are 0.0152 V, 0.0071 V and 0.046 V, and at ff_hot 0.0071 V and 0.0005 V (level_tt, level_ffhot). It was kept over attempt 6 because its -3 sigma end at ss_cold sits near 0.31 V, against about 0.26 V, and its hot end is lower. The copy into the well stage still adds up to 33 mV at ss_cold (well_copy_error_mv, sigma 15 mV).
+
+Clamp and wells late after EN
+-----------------------------
+
+With the real ctrl and headers in bias_startup, the loop output's forward bias 20 to 30 ns after EN is still 0 V at ss_cold (start_level_v -0.0014 V), and the loop settles only 281 ns after EN (/work/runs/bias/startup_real_ss_cold). A scratch run of one copy without buffers at ss_cold, no mismatch, shows three causes (/work/runs/bias/scratch_start). The start-up node su falls only about 30 ns after EN although the reference runs at 6 ns, because XMS3 discharges the MIM kick slowly at ss_cold, so the hold on the loop output and the wells is released only at 33 ns. The clamp's OTA slews: x passes e2 (0.82 V) at about 50 ns and overshoots to 1.03 V at 70 ns, so cl reaches 0.93 V and the loop output 0.95 V of forward bias 50 ns after EN. The wells then follow through the well stage's gate, which is charged by the copied loop current, and reach 0.44 V at 60 ns. The same bench from the supply ramp leaves the wells at 0.57 V of forward bias at 300 ns while the loop output rests at 0.07 V. This is open.
+
+Clamp amplifier stability
+-------------------------
+
+The clamp and the wells late after EN, and the supply ramp that left the wells at 0.57 V of forward bias while the loop output read 0.07 V, had one cause beyond the start-up node: the clamp's OTA loop was unstable. Broken at the gate of XOB (AC from the operating point of the bias alone), it had -10.5 degrees of margin at 20 MHz at ss_cold and -2.9 degrees at 12.8 MHz at tt, with 37 and 27 dB of gain at DC. In transient the bias alone never settled: x, po and cl swung in a limit cycle of about 100 ns (cl 0.57 to 0.97 V at ss_cold against 0.78 V at the operating point), and the loop output followed cl between VDDS and 0.9 V of forward bias. The DC figures of bias_level come from an operating point, so they never showed it. The second stage (XPO into R1 and R2) has a gain of only about two, so the Miller capacitor gives little pole splitting and its right-half-plane zero, near 16 MHz, sits at the crossover. Four times the Miller capacitor gave -4 degrees, 1.8 pF from x to VSS -12 degrees, and 1.8 pF from po to VDD +7 degrees. A resistor in series with the Miller capacitor (XRZ, res_high_po W 0.35 L 120, about twice 1/gm of XPO) gives 70 degrees at 17.5 MHz at ss_cold and 63 degrees at 6.8 MHz at tt (L 80 gave 66 and 48 degrees). At ff_hot the clamp carries almost no current and the loop has no gain above 0 dB. In transient the clamp now settles within about 100 ns of EN at ss_cold and tt (scratch runs in /work/runs/bias/s2, folders ac_*, al_* and m_al_*). The resistor changes no operating point, so the clamp's spread rows stand.
+
+Start-up node released by the reference's current
+-------------------------------------------------
+
+During the supply ramp with EN high, XMS2 held su at the rail, and at ss_cold the kick then held itself: XMK1 pins ng at su less a threshold, about 0.6 V, where XMS3 (gate on ng) conducts too little to pull su down, while XMK2 holds pg at the same 0.6 V. The reference stayed in that state for the whole 300 ns of a scratch run, the hold on the loop output and the wells was never released, and the holds fought the loop and the well stage (/work/runs/bias/s2/ramp_ss). A full-swing su from EN deadlocks the same way after an EN edge. su is now the NOR of EN's complement and a trip node sdx, which a copy of the reference's PMOS current (XMS3, gate pg) raises against a 600 um res_high_po. The kick drives pg down, so it trips the copy as soon as the mirrors conduct, and the reference then reaches its operating point from above, where no other stable state lies. su falls 6.5, 3.5 and 2 ns after EN at ss_cold, tt and ff_hot, and before the supply reaches its level on the ramp (scratch runs k1_ss, k1_tt, k1_ff, k1_ramp).
+
+Start-up presets that were not kept
+-----------------------------------
+
+With the start-up node and the clamp loop mended, the loop output still passes 0.94 V of forward bias for about 20 ns after the hold releases at ss_cold, because x is still below e2 at the release and the OTA drives po 0.3 V below its level, so cl overshoots to 1.03 V. These presets were tried in scratch runs at ss_cold (/work/runs/bias/s2, folders e*, f*, g*, h*, n* and p*) and undone:
+
+- Charging e1 and e2 from VDD while su is high puts them at their level 3 ns after EN, but they overshoot by 50 mV and relax after su falls, so the OTA sees x low at the release all the same.
+- Holding x at e2 through a transmission gate while su (or su and its delayed copy) is high leaves x 0.1 to 0.2 V short, because po's preset step pulls x through the Miller capacitor, and the same overshoot follows.
+- Tying po to pg loads the reference's gate with po's 0.5 pF and slows the reference, and without that tie po floats above VDD through the Miller capacitor as x rises.
+- Three times the OTA's tail current leaves only 49 degrees of margin at ss_cold (AC), so it was not run in transient with the resistor in place.
+- Releasing the hold only when the delayed copy of su falls, 6 ns later, leaves the overshoot where it was, 28 to 45 ns after EN.
+- With e1 and e2 charged while su is high, x held at e2 by a 32 um switch and po held at pg until the delayed copy of su falls, x, e2, po and cl all stand within 25 mV of their levels 16 ns after EN. x then falls 0.1 V within 2 ns of the release all the same. The node between the Miller capacitor and XRZ sits at -0.5 to -0.7 V, because po falls from VDD to pg after EN, and through XRZ it pulls x down once the switch opens. The OTA's mirror node od also starts near 1.5 V against 0.64 V, and its 0.55 pF of gate charges at half the tail current, about 80 ns. Holding that Miller node at x and od at pg as well lengthened the kick to 12 ns, because the extra charge loads pg, and set the clamp swinging again for 100 ns (scratch runs q1 to q7).
+
+A clamp that is at its level when the hold releases needs x, po, the Miller node and the mirror node od preset together, from sources that do not load pg, with e2 already settled. This is open.
+
+Bias benches after the second round
+-----------------------------------
+
+With the trip from the PMOS side and the series resistor, bias_startup gives the figures below (commit 68562d0, /work/runs/bias/bstart_r2_tt, bstart_r2_ss_cold and bstart_r2_ff_hot, no mismatch). The wells and the loop output now agree after the supply ramp at ss_cold (0.361 and 0.365 V of forward bias, against 0.57 and 0.07 V before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop settled after EN (ns)
+     - After the ramp (ns)
+     - Wells, loop output at rest (V)
+     - Release error, EN and ramp (mV)
+     - Forward bias 20 to 30 ns after EN (V)
+   * - tt
+     - 91.7
+     - 119.5
+     - 0.093, 0.096
+     - 1.1, 42.3
+     - 0.329
+   * - ss_cold
+     - 162.3
+     - 125.9
+     - 0.362, 0.365
+     - 0.5, 1.3
+     - 0.922
+   * - ff_hot
+     - 11.5
+     - before the rail
+     - 0.001, 0.000
+     - 0.3, 0.4
+     - 0.000
+
+Two faults remain. The loop output passes 0.92 V of forward bias 20 to 30 ns after EN at ss_cold (see "Start-up presets that were not kept"), so start_level_v reads that overshoot and not the clamp. After the supply ramp at tt the clamp's x comes down to e2 only through R1 and R2, because XPO can only source, so cl sits 0.14 V low until about 150 ns, the loop output settles at 169 ns and the bypass opens at 191 ns, before the wells have followed (release_error_ramp_mv 42.3). A faster discharge of x, or a release timer that starts from the clamp's settling, would mend it. This is open.
+
+The step through the real header (bias_header, same commit) gives 4.78 mV for the 5 mV step at tt with 0.5 % overshoot, 0.07 mV left over the last 30 ns and 72 degrees from the overshoot. At ss_cold and ff_hot the loop rests on its clamp and at VDD, and the step moves the loop output by 0.010 mV and 0.000 mV with no ringing (0.0006 mV left). The bias draws 0.416, 0.530 and 0.487 mW at tt, ss_cold and ff_hot while the core runs. bias_loop at tt gives 86.9 degrees at 46.8 MHz and 10.6 nV per root Hz on the filtered level (/work/runs/bias/loop_r2_tt). The two copies of bias_header share the tanks' noise through current-controlled sources, because a noise voltage fed to both through transconductances failed to converge at the EN edge at ss_cold.
+
+bias_startup now leaves out the output buffers, whose rail-to-rail edges set most of its time steps, and took 287 to 321 s a corner against 536 s before (wall time with other runs on the machine). bias_header took 144 to 206 s a corner.
+
+startup at ss_cold over two samples (/work/runs/bias/startup_r2_ss_cold) gives t90 of 98.9 and 160.05 ns (the second never settles within the run), growth_per_ns of 1.19 to 1.25, q_release_ns of 45.4 ns against 67.9 to 69.0 ns before the change (/work/runs/bias/startup2_ss_cold), and a least lag of -179.1 to -176.3 degrees, so core Q still passes through antiphase after its release in both samples. The core's own release changes are not in this branch.
+
+The new devices reorder the kit's mismatch draws, although the operating point without mismatch is the same to seven digits (cl 0.7782 V, po 0.8032 V at ss_cold). bias_level at ss_cold then gives a clamp sigma of 0.0362 V over 20 samples and 0.0306 V over 40 samples (limit 0.04), 0.0086 and 0.0075 V at 85 C (limit 0.017), and a forward bias at ss, 85 C of 0.036 and 0.033 V at +3 sigma (/work/runs/bias/level_r2_ss_cold, level_r2_ss_cold_40). The 0.0213 V of the first round was a favourable draw of 20, so the cold clamp has less margin than it seemed.
+
+The restart bench at ss_cold gives t90 of 80.2 ns after a 100 ns EN low (71.6 ns before) with a least lag of -173.0 degrees (/work/runs/bias/restart_r2_ss_cold), and function at tt gives 90.30, 90.17 and 90.64 degrees at 27, 85 and -40 C, 18.01 mW and a well drift of 0.33 to 0.52 mV in the window (/work/runs/bias/function_r2_tt).
+

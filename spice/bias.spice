@@ -19,30 +19,22 @@ XMP2 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMDP1 pg EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 ng enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CTAT current for the clamp
-* about 10 uA through 62 um of poly, nearly flat in temperature; the MIM from EN lifts vd at the edge
-XMVD vd pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD1 vd vd vm VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 vm vm VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMX c vd f VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRX f VSS VSS sky130_fd_pr__res_high_po W=0.35 L=62
-XMPC c c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP2 c EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCKV EN vd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XMDN2 vd enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * start-up
-* su stays high until the reference carries about a third of its current; the MIM from EN lifts it at once on an EN edge
-XMS2 su enb VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3 su ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMSR su enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCSU EN su sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* su is high while EN is high and the reference's PMOS mirror carries less than about a sixth of its current.
+* The trip reads the PMOS side, which the kick drives, so a kick that pins ng at su less a threshold cannot hold itself.
+XMS3 sdx pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* about 1 uA at the inverter's threshold, against twice the reference current in XMS3 once it runs
+XRSU sdx VSS VSS sky130_fd_pr__res_high_po W=0.35 L=600
+XSUA sup sdx VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSUB su enb sup VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSUC su sdx VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUD su enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1 pg su ng VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XMK1 alone follows su and fades as ng rises; pulling pg down as well turns the PMOS mirrors on hard until su falls.
 XMK2 pg su VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * not-ready flag
-* nrdy is su delayed by about 10 ns. The reference now starts within about 10 ns, so at tt the flag never rises.
+* su delayed by about 10 ns
 XRD su sud VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCD1 VSS sud VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XID1P sudb sud VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -99,46 +91,104 @@ XMBP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.
 XMYD y enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * anti-windup
-* Hold y within one PMOS drop of the clamp gate, so y cannot wind up to the rail while the output waits for the clamp.
-* The well on VDD raises that drop by body effect, so the leakage at the working point moves the loop's level by under 1 mV.
-* W 2 sinks the target's start-up excess within about 0.3 V above cl at tt.
+* Holds y within one PMOS drop of cl. The well on VDD keeps its leakage at the working point under 1 mV of level.
 XAW y cl VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clamp generator
-* 7.2/4 of the CTAT current less 5.92/2 of the reference current gives a clamp of 0.32, 0.16 and 0.03 V at -40, 27 and 85 C (tt)
-XMGA cl c VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMGB cl ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.92 nf=1 ad=1.717 as=1.717 pd=12.42 ps=12.42
-* limiter ratio 20, small enough at L 0.5 for cl to settle in the start-up window
-XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp reference
+* Two copies of the reference current run one pnp unit and eight, so e1 - e2 is dVBE of a 1:8 density ratio
+* whatever the reference's own spread, and e2 = VBE - dVBE.
+XPA e1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+XPB e2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+XQ1 VSS VSS e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2a VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2b VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2c VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2d VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2e VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2f VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2g VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2h VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* clamp current
+* The OTA holds x at e2, so XPO supplies (VBE - (R1/R2) dVBE) / R1 through R1 (620 units) and R2 (60 units).
+XOT ot ng VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XOA po e2 ot VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOB od x ot VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOLA po od VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOLB od od VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* po starts from the reference gate while su is high, near its own level, so the OTA need not slew from VDD
+XPOS po su pg VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQDO po EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Miller capacitor across XPO, because x carries its own pole near 30 MHz
+* XRZ (about 50 kOhm, twice 1/gm of XPO) moves the capacitor's zero into the left half-plane. Without it the
+* second stage's gain of about two lets the zero near 16 MHz take the loop to -10 deg of margin at ss_cold.
+XCM po xz sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XRZ xz x VSS sky130_fd_pr__res_high_po W=0.35 L=120
+XPO x po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO2 cl po VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=3 ad=2.32 as=2.32 pd=12.58 ps=12.58
+XR2a e1 rb1 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR2b rb1 rb2 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR2c rb2 x VSS sky130_fd_pr__res_high_po W=1 L=20
+
+XR1_1 x ra1 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_2 ra1 ra2 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_3 ra2 ra3 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_4 ra3 ra4 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_5 ra4 ra5 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_6 ra5 ra6 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_7 ra6 ra7 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_8 ra7 ra8 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_9 ra8 ra9 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_10 ra9 ra10 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_11 ra10 ra11 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_12 ra11 ra12 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_13 ra12 ra13 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_14 ra13 ra14 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_15 ra14 ra15 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_16 ra15 ra16 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_17 ra16 ra17 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_18 ra17 ra18 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_19 ra18 ra19 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_20 ra19 ra20 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_21 ra20 ra21 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_22 ra21 ra22 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_23 ra22 ra23 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_24 ra23 ra24 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_25 ra24 ra25 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_26 ra25 ra26 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_27 ra26 ra27 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_28 ra27 ra28 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_29 ra28 ra29 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_30 ra29 ra30 VSS sky130_fd_pr__res_high_po W=1 L=20
+XR1_31 ra30 VSS VSS sky130_fd_pr__res_high_po W=1 L=20
+
+* clamp mirror
+XMCLD cl cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLR cl enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loop output
-* An eighth of the well stage, so the loop sees only the replica wells and its output pole sits far above the
-* unity-gain frequency. The clamp is R times the limiter current, referred to the switched rail.
-* The switch's n-well is on VDD. On VDDS its drain would forward-bias into the floating rail while the output is held at VDD.
+* An eighth of the well stage, so its pole sits far above the unity-gain frequency.
+* The switch's n-well is on VDD, because on VDDS its drain would forward-bias into the floating rail.
 XRSL ro VLOOP VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.74 ps=3.74
 XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.8 nf=1 ad=1.682 as=1.682 pd=12.38 ps=12.38
 XCL VDDS VLOOP sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * hold at VDD while EN is low, the rail is down or the reference is not running
 XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy of the loop current
 XMSC xp y sc VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XMLC sc cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.8 nf=1 ad=1.682 as=1.682 pd=12.38 ps=12.38
 * W 16 keeps the mirror in saturation at the clamp current of ss_cold
-* XMPK holds the diode's drain about one PMOS threshold above ground, near n1, so both mirror halves see the
-* same drain voltage. Without it the wells sat 16 mV short of the loop output at ss_cold, where the diode's drain
-* was 0.6 V below n1. At W 8 its drop stays near that threshold up to the clamp current of ss_cold.
+* XMPK holds the diode's drain one PMOS threshold above ground, near n1, so both halves see the same drain voltage.
 XMPD xd xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XMPK xp VSS xd VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPM n1 xp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * well-stage gate driver
-* The native follower closes a local loop around XMDW, so gw is low-impedance and charges the filter capacitor
-* in a few ns while the bypass is closed. Its sink is raised about thirtyfold while bypassed by a switch in
-* triode. The follower's current does not set gw, so switching it off moves nothing.
+* The native follower makes gw low-impedance, so the filter capacitor charges in a few ns while bypassed.
+* Its sink is raised about thirtyfold until the release. Its current does not set gw.
 XMDW n1 gw VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFE fd enb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF fd n1 gw VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
@@ -180,8 +230,7 @@ XTPf6 gw bypg f6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as
 
 * well stage
 * eight units of XMDW into an eighth of the loop's resistor, so the wells sit at the loop's own forward bias
-* The sinks set most of the filtered level's noise. L 8 (with XMDW to match) takes 18.6 nV per root Hz at ss_cold
-* to 13.5 nV, half of it flicker, and L 12 slowed the wells at the release.
+* L 8 (XMDW to match) sets most of the filtered level's noise
 XMW1 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW3 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -202,7 +251,8 @@ XRWS rw runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=2 ad=1.949 as=3.
 XMWW VWELL run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * release timer
-* About 150 ns from the end of nrdy at tt, after the wells have settled at every corner. Both reset devices discharge the timer at once when EN falls or the reference restarts.
+* about 150 ns from the end of nrdy at tt, after the wells have settled at every corner
+* Both resets discharge the timer at once when EN falls or the reference restarts.
 XTP1 tp1 runb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP2 tp2 nrdy tp1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRT tp2 tm VSS sky130_fd_pr__res_high_po W=0.35 L=420
