@@ -1,6 +1,6 @@
 * ctrl
 
-.subckt ctrl VDD VSS EN B0 B1 B2 B3 IP IN QP QN ENB_I ENB_Q D0 D1 D2 D3
+.subckt ctrl VDD VSS EN B0 B1 B2 B3 IP IN QP QN ENB_I ENB_Q WELL_HOLDB D0 D1 D2 D3
 
 * band code buffers
 * minimum inverters into a 4x stage, which drives the bank switch gates (about 60 fF for bit 3)
@@ -39,6 +39,19 @@ XHI2N HI2 HI1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd
 XHI2P HI2 HI1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XHI3N ENB_I HI2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XHI3P ENB_I HI2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* well hold driver
+* WELL_HOLDB is low from EN until HOLD falls, 3.5 to 7 ns later, so the wells stay tied to the rails
+* through the header edge and the tank common-mode step. The chain matches the header driver's depth.
+XWHNA WHN EN2 WHX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWHNB WHX HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWHPA WHN EN2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWHPB WHN HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWH1N WH1 WHN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWH1P WH1 WHN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/8 um drives the four 20 um hold gates (about 0.15 pF)
+XWH2N WELL_HOLDB WH1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XWH2P WELL_HOLDB WH1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * detector bias, off while EN is low
 * 100 kOhm gives about 10 uA of reference current

@@ -1,6 +1,6 @@
 * qvco_core
 
-.subckt qvco_core VDD VSS ENB_I ENB_Q VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I
+.subckt qvco_core VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I
 
 * core headers
 * W 480 holds the drop under 2 % of VDD at the oscillating current of every corner
@@ -81,6 +81,16 @@ XRWI1 VWELL IWP VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 XRWI2 VWELL IWN VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 XRWQ1 VWELL QWP VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
 XRWQ2 VWELL QWN VSS sky130_fd_pr__res_high_po W=0.35 L=4.8
+
+* well holds
+* While the headers close, the rails and tank common modes step up and the junctions and coupling MIMs
+* carry the steps into the wells. Each well is tied to its own switched rail for the few ns of
+* WELL_HOLDB, so the charge goes to the header instead of lifting the well and VWELL above VDD.
+* W 20 keeps a well within 0.1 V of its rail at ss_cold; the drain faces the well for the least junction.
+XWIP IWP WELL_HOLDB VDDS_I VDDS_I sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XWIN IWN WELL_HOLDB VDDS_I VDDS_I sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XWQP QWP WELL_HOLDB VDDS_Q VDDS_Q sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XWQN QWN WELL_HOLDB VDDS_Q VDDS_Q sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * n-well resistance, estimate
 * Each PMOS sits in a 6.2 by 13 um well inside a full tap ring, fed at the ring. Its body sees about
