@@ -235,3 +235,12 @@ Wells above VDD when the headers close
 --------------------------------------
 
 When the headers close, the switched rails step from about 0.4 V to VDD and the tank common modes from 0 to about 0.6 V. The PMOS junctions and the coupling MIMs carry both steps into the wells, which jump about 0.45 V above VDD at ss_cold and 0.8 V at ff, -40 C, 1.98 V, and push VWELL itself to 1.73 V. The wells then follow VWELL down with about 20 ns. At ss_cold the forward bias is -0.31 V 10 ns after EN, -0.11 V at 30 ns and crosses zero only at 50 ns, as VWELL falls once the bias runs, so core I starts growing only about 55 ns after EN (the scratch rerun of startup sample 1 at ss_cold). The bias must sink that charge (about 0.45 V on each well's 1 pF) within a few nanoseconds of EN for the start budget's 20 ns, or the wells must be held at VWELL while the headers close. This is open.
+
+Well kick at the header edge
+----------------------------
+
+The well lift of the previous note came from the header edge itself. VWELL sits at VDD with EN low, and when the headers close, the switched rails step from about 0.4 V (0.8 V without mismatch, 1.1 V at ff, -40 C) to VDD and the tank common modes from 0 to about 0.6 V in under 1 ns. Through the PMOS junctions and the 820 fF coupling MIMs that charge reached the wells faster than the 5 kOhm feeds could return it, and the feeds passed it on to VWELL, which the bias cannot sink at that moment.
+
+Each well now has a pfet_01v8 switch (W 20) to its own core's switched rail, driven by a new ctrl output, WELL_HOLDB. It is low from EN until HOLD falls, about 4.5 ns after EN at ff, -40 C, 1.98 V and 9.5 ns at ss_cold, so the charge goes to the header and the rail instead of the wells. Because the rails and the wells then start from the same level, VWELL is not disturbed while the holds are on. In scratch runs of the start-up deck without mismatch (/work/runs/core/hold_nom at ss_cold and hold_ffcold at ff, -40 C, 1.98 V) the wells peak 34 mV above VDD at ss_cold, against 0.45 V before, and the 1 ns means of the wells stay within 55 mV of VWELL at ff, -40 C, against 0.8 V. VWELL stays within 11 mV of VDD at ss_cold and 19 mV at ff, -40 C, against 1.73 V before. Letting go of the holds moves the wells by 17 mV.
+
+The wells still start from VDD, so the start level is reached only as fast as the bias pulls VWELL down. With the bias of this circuit that happens about 45 ns after EN at ss_cold, so core I's late start and the samples that never start are now the bias's start level alone (startup at ss_cold, /work/runs/core/startup_wh10).

@@ -41,8 +41,9 @@ XHI3N ENB_I HI2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 
 XHI3P ENB_I HI2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * well hold driver
-* WELL_HOLDB is low from EN until HOLD falls, 3.5 to 7 ns later, so the wells stay tied to the rails
-* through the header edge and the tank common-mode step. The chain matches the header driver's depth.
+* WELL_HOLDB is low from EN until HOLD falls (4.5 ns after EN at ff, -40 C and 9.5 ns at ss_cold), so
+* the wells stay tied to the rails through the header edge and the tank common-mode step. The chain
+* has the header driver's depth, so the holds close with the headers.
 XWHNA WHN EN2 WHX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XWHNB WHX HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XWHPA WHN EN2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
