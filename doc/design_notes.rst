@@ -244,3 +244,8 @@ The well lift of the previous note came from the header edge itself. VWELL sits 
 Each well now has a pfet_01v8 switch (W 20) to its own core's switched rail, driven by a new ctrl output, WELL_HOLDB. It is low from EN until HOLD falls, about 4.5 ns after EN at ff, -40 C, 1.98 V and 9.5 ns at ss_cold, so the charge goes to the header and the rail instead of the wells. Because the rails and the wells then start from the same level, VWELL is not disturbed while the holds are on. In scratch runs of the start-up deck without mismatch (/work/runs/core/hold_nom at ss_cold and hold_ffcold at ff, -40 C, 1.98 V) the wells peak 34 mV above VDD at ss_cold, against 0.45 V before, and the 1 ns means of the wells stay within 55 mV of VWELL at ff, -40 C, against 0.8 V. VWELL stays within 11 mV of VDD at ss_cold and 19 mV at ff, -40 C, against 1.73 V before. Letting go of the holds moves the wells by 17 mV.
 
 The wells still start from VDD, so the start level is reached only as fast as the bias pulls VWELL down. With the bias of this circuit that happens about 45 ns after EN at ss_cold, so core I's late start and the samples that never start are now the bias's start level alone (startup at ss_cold, /work/runs/core/startup_wh10).
+
+Edges in ctrl above the rating
+------------------------------
+
+At ff, -40 C, 1.98 V the stress bench reads 2.221 V on ctrl (/work/runs/core/stress1_ffcold), and a scratch rerun of that deck with the raw file kept lists about 35 ctrl devices between 1.98 and 2.09 V. The worst is the detector bias switch XBSW (2.221 V from drain to source 0.5 ns after EN), because BTOP floats behind 50 kOhm while the switch is off, so the falling RST edge pulls it 0.24 V below ground through the switch's gate overlap before the switch conducts. Next come the release chain (XHQ1P 2.087 V, XLAP2 2.068 V, XHQ3N 2.049 V) when the latch flips. RELB falls while REL is held by no device, so REL dips to -0.11 V. Every other gate output of ctrl overshoots its rail by 20 to 55 mV on its input's edge through the gate-drain overlap, for example RST at 2.033 V and HOLD at 2.031 V. The new well holds read 2.05 V while held at ff, -40 C, because core I already runs then and the held well follows its swing. The core's tank switches stay the worst core devices (2.094 V). This is open.
