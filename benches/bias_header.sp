@@ -11,9 +11,9 @@ Barley-Quad well-level loop step through the real header
 .subckt tcell VDD EN VLOOP VSENSE VWELL VDDS IP IN QP QN
 VMD VDD VDDB 0
 VMS VDDS VDDSB 0
-XCTRL VDD 0 EN 0 0 0 VDD IP IN QP QN ENB_I ENB_Q D0 D1 D2 D3 ctrl
+XCTRL VDD 0 EN 0 0 0 VDD IP IN QP QN ENB_I ENB_Q WELL_HOLDB D0 D1 D2 D3 ctrl
 X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
-XC VDD 0 ENB_I ENB_Q VWELL VT D0 D1 D2 D3 IP IN QP QN VDDS qvco_core
+XC VDD 0 ENB_I ENB_Q WELL_HOLDB VWELL VT D0 D1 D2 D3 IP IN QP QN VDDS qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 VVT VT 0 {vtune}

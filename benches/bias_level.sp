@@ -12,7 +12,7 @@ VDSS VDDSS 0 {0.987*vdd}
 .subckt cell VDD EN VDDSS VWELL VLOOP VDDS
 X VDD 0 EN VDDS VWELL VLOOP VLOOP bias
 RDS VDDSS VDDS 0.01
-XC VDD 0 VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
+XC VDD 0 VDD VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 VVT VT 0 0.9

@@ -17,7 +17,7 @@ VMD VDD VDDB 0
 VMS VDDS VDDSB 0
 X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
 RDS VDDSS VDDS 0.01
-XC VDD 0 VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
+XC VDD 0 VDD VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 VVT VT 0 0.9
