@@ -396,3 +396,49 @@ Edges in ctrl above the rating
 ------------------------------
 
 At ff, -40 C, 1.98 V the stress bench reads 2.221 V on ctrl (/work/runs/core/stress1_ffcold), and a scratch rerun of that deck with the raw file kept lists about 35 ctrl devices between 1.98 and 2.09 V. The worst is the detector bias switch XBSW (2.221 V from drain to source 0.5 ns after EN), because BTOP floats behind 50 kOhm while the switch is off, so the falling RST edge pulls it 0.24 V below ground through the switch's gate overlap before the switch conducts. Next come the release chain (XHQ1P 2.087 V, XLAP2 2.068 V, XHQ3N 2.049 V) when the latch flips. RELB falls while REL is held by no device, so REL dips to -0.11 V. Every other gate output of ctrl overshoots its rail by 20 to 55 mV on its input's edge through the gate-drain overlap, for example RST at 2.033 V and HOLD at 2.031 V. The new well holds read 2.05 V while held at ff, -40 C, because core I already runs then and the held well follows its swing. The core's tank switches stay the worst core devices (2.094 V). This is open.
+
+BTOP and REL below ground
+-------------------------
+
+Two of the ctrl overshoots of the previous note had a cause of their own. BTOP floated while XBSW was off, so RST's fall kicked it 0.22 V below VSS through XBSW's gate overlap (2.199 V from drain to source at ff, -40 C, 1.98 V on the merged circuit, /work/runs/core/ox3_base). A 0.42 um NMOS on RST now holds BTOP at VSS while EN is low, and 32 fF of MIM on BTOP takes up the kick. BTOP now dips 22 mV and XBSW reads 2.053 V, which is RST's own overshoot (ox3_fix). The detector bias reaches 90 % of its level 58 ps later.
+
+When the latch flipped, RELB fell while no device held REL low, and the tank hold driver's gate overlap pulled REL to -0.11 V (XHQ1P 2.084 V, XLAP2 2.066 V). 18 fF of MIM on REL and on RELB keep REL within 36 mV of VSS. XHQ1P now reads 2.014 V and XLAP2 2.049 V, the latter from LA1, the floating node inside the pull-up stack, which SET's rising edge lifts to 2.05 V. Core Q is released 0.19 ns later at ff, -40 C (ENB_Q crosses half VDD at 6.89 ns against 6.70 ns).
+
+Swapping XLAP1 and XLAP2, so that the SET device sits at the output, left LA1 floating when REL rose instead and lifted it to 2.136 V (/work/runs/core/ox3_v2). The swap was undone.
+
+The scratch decks are the stress bench's deck at ff, -40 C, 1.98 V with the raw file kept and read by the oxide measure, and they are built by /work/runs/core/tools/mkox.py.
+
+Edges left above the rating
+---------------------------
+
+With the two faults above mended, ctrl reads 2.055 V at ff, -40 C, 1.98 V (ox3_fix). What is left is the overshoot of a CMOS gate's output past its rail through the gate-drain overlap, when its input edge is faster than the output can follow. The table lists each group, the worst device and what slowing that edge would cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Worst devices (V)
+     - Cost of a slower edge
+   * - EN2 into RST, HI1 and WHN, 0.1 ns after EN
+     - XWH1N 2.055, XE3N 2.054, XBHN and XZBL 2.054, XHI1N and XHI2N 2.054, XBSW 2.053, XWHNA 2.032
+     - The EN2 driver at half width gave 2.045 V and raised EN2's own overshoot from 2.018 to 2.024 V (ox3_v2), so it was not kept. A slower EN2 also delays the header and the well holds alike.
+   * - Release latch and tank hold driver, 6.3 to 6.9 ns
+     - XLAP2 2.049 (LA1), XHQ3N 2.045 (ENB_Q), XHQ1P 2.014, XT1N and XT2N 2.001
+     - Each slower stage delays core Q's release, which sets the least lag of the start-up and restart rows.
+   * - ENB_Q at the header edge, 2.46 ns
+     - XHQ3P 2.034
+     - The tank hold switch's overlap lifts ENB_Q when the tank common mode steps. A larger driver or a MIM on ENB_Q slows the release edge as above.
+   * - DLY at the reference's start, 3.9 ns
+     - XHDN and XHDP 2.031, XDCH 2.029, XBLN and XBLP 2.029
+     - PB's fall pulls the floating DLY to -0.05 V through XDCH's overlap. More capacitance on DLY lengthens HOLD, which sets the well holds and the release.
+   * - Detector gates before VB settles, 3.9 to 4.1 ns
+     - XFIP 2.026, XFIN 2.025
+     - The tank's first cycles reach GIP and GIN while VB is still rising. A faster VB needs more current in the 50 kOhm divider.
+   * - WELL_HOLDB and the header gate
+     - XWH2N 2.019, XHI3P 2.013
+     - The header and hold edges set the tank common-mode step that the well holds were sized for.
+   * - EN buffer
+     - XE1N, XE2N and XE2P 2.018
+     - The stress bench's own 100 ps EN edge.
+
+Only the edges in the first row could be slowed without touching a timed path, and that gave 9 mV, so none was slowed. Every one of them is within 75 mV of the rating and lasts less than 0.1 ns. The stress bench at ff, -40 C now reads 2.055 V on ctrl, 2.094 V on the core's tank switches, 2.088 V on the buffers and 2.407 V on the bias (/work/runs/core/stress3_ffcold).

@@ -64,6 +64,11 @@ XMNT PB NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.5
 XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 50 kOhm in all sets VB at half VDD and settles it within about 3 ns
 XBSW BTOP RST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* BTOP held low while EN is low. Left floating, RST's fall kicked it 0.24 V below VSS through
+* XBSW's gate overlap, 2.22 V across XBSW at ff, -40 C.
+XBHN BTOP RST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 32 fF takes up the rest of the kick
+XCBT BTOP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XRDT BTOP VB VSS sky130_fd_pr__res_high_po W=0.35 L=24.13
 XRDB VB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=24.13
 
@@ -163,6 +168,10 @@ XLBP1 LB1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0
 XLBP2 REL RELB LB1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XLBN1 REL HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLBN2 REL RELB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 18 fF on each side keeps the latch within its rails when it flips. Without them the tank hold
+* driver's gate overlap pulled REL 0.11 V below VSS.
+XCREL REL VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XCRELB RELB VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * tank hold driver
 XHQ1N HQ1 REL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
