@@ -442,3 +442,38 @@ With the two faults above mended, ctrl reads 2.055 V at ff, -40 C, 1.98 V (ox3_f
      - The stress bench's own 100 ps EN edge.
 
 Only the edges in the first row could be slowed without touching a timed path, and that gave 9 mV, so none was slowed. Every one of them is within 75 mV of the rating and lasts less than 0.1 ns. The stress bench at ff, -40 C now reads 2.055 V on ctrl, 2.094 V on the core's tank switches, 2.088 V on the buffers and 2.407 V on the bias (/work/runs/core/stress3_ffcold).
+
+Coupling rows with the well holds
+---------------------------------
+
+Each well hold switch adds about 10 fF of junction to its well while it is off. The coupling and wrong_sense benches were rerun on commit b2d72ee (no mismatch), and every row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Net phase (deg)
+     - Well swing (V)
+     - Run
+   * - coupling, ss_cold
+     - 101.9 to 115.4
+     - 0.125
+     - /work/runs/core/coupling4_ss_cold
+   * - coupling, ss at 85 C
+     - 122.9 to 150.5
+     - 0.112
+     - coupling4_ss_cold
+   * - coupling, tt
+     - 92.1 to 123.6
+     - 0.150
+     - coupling4_tt
+   * - coupling, ff_hot
+     - 63.6 to 116.3
+     - 0.201
+     - coupling4_ff_hot
+   * - coupling, ff at -40 C
+     - 35.2 to 53.0
+     - 0.256
+     - coupling4_ff_hot
+
+Before the holds the same benches gave 58.8 deg and 0.210 V at ff_hot and 33.1 deg at ff, -40 C (/work/runs/core/coupling3_ff_hot), so the junctions add lag and take swing. wrong_sense gives 89.70 to 89.95 deg at tt and 89.64 to 89.87 deg at ff_hot (wrong_sense4_tt, wrong_sense4_ff_hot).
