@@ -382,3 +382,55 @@ The new devices reorder the kit's mismatch draws, although the operating point w
 
 The restart bench at ss_cold gives t90 of 80.2 ns after a 100 ns EN low (71.6 ns before) with a least lag of -173.0 degrees (/work/runs/bias/restart_r2_ss_cold), and function at tt gives 90.30, 90.17 and 90.64 degrees at 27, 85 and -40 C, 18.01 mW and a well drift of 0.33 to 0.52 mV in the window (/work/runs/bias/function_r2_tt).
 
+
+Loop output above VDD at the header edge
+----------------------------------------
+
+The stress bench read 2.31 V across the gate and drain of the loop output's hold (XMWU) at ff_hot, at EN's edge. With EN low the switched rail sits near 0.75 V while the hold keeps VLOOP at VDD, so XCL holds about 1.2 V. When the header closes, the rail rises in about 0.2 ns and XCL lifts VLOOP to 2.32 V before the 1 um hold can pull it back (scratch run at ff_hot, /work/runs/bias/s3/edge_base_ff). Wider holds to VDD left 2.03, 2.00 and 1.99 V at W 8, 16 and 24 um (edge_w8_ff, edge_w16_ff, edge_w24_ff). A hold to VDD with its gate at 0 V already carries exactly VDD from gate to drain, so at 1.98 V any overshoot at all crosses the limit. The hold now ties VLOOP to the switched rail instead, so XCL carries no charge before the edge and VLOOP rises with the rail. VLOOP then peaks at 1.984 V, 3 ns after EN, where the rail itself rings 2 to 4 mV above VDD (edge_ws_ff). The hold still gives zero forward bias on the replica while EN is low, the rail is down or the reference is not running.
+
+The stress bench on this change (/work/runs/bias/r3/stress_ff_hot and stress_tt) no longer names XMWU. The bias still reads 2.263 V at ff_hot and 2.112 V at tt, now from the well stage (XMW1, drain to source), 3.3 and 5.0 ns after EN. VWELL is lifted 0.28 to 0.31 V above VDD by the core's wells, which push current into it through their 5 kOhm feeds. A scratch run with the core's well hold from its own branch (its ctrl and qvco_core, /work/runs/bias/s3/edge_tie_ff) brings VWELL's peak at ff_hot down to 2.022 V, still 42 mV over the limit, 3.7 ns after EN. A cascode over the eight well-stage devices (XMWC, gate on VDD) was tried in a scratch run and read its own source node at 3.8 V after 7 ns (edge_cas_ff, edge_cas2_ff). That reading was not traced, so the cascode was not kept. This is open.
+
+Clamp presets of the third round
+--------------------------------
+
+The clamp's OTA starts far from its operating point. With EN low, po is at VDD, x and the Miller node are at 0 V and the mirror node od floats near VDD less a threshold. After EN, x has to rise to e2 through XPO while the Miller capacitor slews, and od only comes down once x passes e2. The OTA then holds po low for too long, and cl overshoots. The runs below are scratch runs of one product copy without buffers, 100 ns from EN at 5 ns, in /work/runs/bias/s3 (folder named after each variant). None was kept.
+
+- po, x and the Miller node tied together while su is high (v1), or until the delayed start-up flag falls (v2). su is high for only about 4 ns after the reference kicks, and the delayed flag never rises in that time. x still sat 0.1 V under e2 at the release, and the loop output passed 0.94 V of forward bias.
+- A preset window of its own (pr, charged while su is high, about 8 ns longer), with XPO diode-connected into R1 and R2 and the OTA's tail replaced by two fixed half-tail sinks (v3 to v6). x settled 60 to 110 mV under e2, because od had not come down and the sinks did not balance the load mirror. The overshoot stayed at 0.90 to 0.94 V.
+- x also tied to e2 by a switch (v7 to v9). When the OTA's tail was cut during the preset, its source node stepped at the release and dropped x by 0.15 V through XOB's gate. With the tail running, x, po and the Miller node stood within 10 mV of their levels at the release (W 16 switches), but the switches' charge dropped x by 60 mV as they opened.
+- Half-size dummy switches on every switched node (v12, v13) removed most of that charge. At ss_cold the loop output then peaked at 0.50 V of forward bias, against 0.94 V, and came back to 0.2 V before settling at 0.40 V near 80 ns. At tt and ff_hot the same preset put 0.8 and 0.5 V of forward bias on the loop output while the preset was on (v13_tt, v13_ff). XPO as a diode carries the current that makes po equal x, and that matches the operating point only at ss_cold. The operating point is po 0.80 V against x 0.82 V at ss_cold, po 1.23 V against x 0.70 V at tt, and po near VDD at ff_hot (operating point of the bias alone, ac_base_ss and ac_base_tt).
+- The switches driven straight from the slow window node (v10) opened over too long a time and left x 0.1 V low.
+- po preset from a separate weak diode (v14) could not pull po's 0.5 pF down in time, so po stayed near 1.5 V at ss_cold and the OTA overshot 50 ns after EN instead.
+- The committed po preset from the reference's gate kept, with x tied to e2 and the Miller node to x (v15). The Miller capacitor then tied e2's rise to the reference's gate, and su fell 15 ns after EN instead of 6.5 ns.
+- A pull-down on od while su is high (v16) brought od only to 1.1 V before su fell, which changed nothing.
+- A cascode in each input branch with the Miller capacitor on the cascode's source (Ahuja compensation, ah) removes the Miller node, but od then starts with its cascode off and comes down only 30 ns after EN. x overshot to 1.17 V at ss_cold.
+
+A clamp that is at its level when the hold releases needs po near its own operating point, which lies between 0.8 V and VDD across the corners and is known only to the closed loop, and the Miller capacitor charged to po less x. A preset cannot supply that from the nodes that run 6 ns after EN (the reference's gates, e1 and e2) without loading the reference's gate. The next step is a clamp amplifier whose output node moves little between corners, for example a single stage into a diode that takes the place of XPO's gate drive, or a clamp current formed without an amplifier once the ratio is set. The spread rows must then be run again. This is open.
+
+Follower of the well-stage gate
+-------------------------------
+
+The wells arrive late at ss_cold in part because the well stage's gate (gw, about 5 pF with the bypassed filter) rises only 0.1 V per ns once it passes 1 V. Three times the native follower (W 48 um) moved gw by only 0.09 V at the same time (f48_ss against wt_ss), because the follower's source sits above 1 V and the 3.3 V native device's body effect takes most of its gate drive. The boost was not kept. The gate needs a driver whose threshold does not rise with gw, or a boost that a comparison of the wells with the loop output ends. This is open.
+
+Bias benches after the third round
+----------------------------------
+
+With the hold on the switched rail (the only change of the round), the benches give the figures below. The runs are in /work/runs/bias/r3, with no mismatch unless a sample count is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures
+   * - bias_startup, ss_cold
+     - settled 162.2 ns after EN and 125.8 ns after the ramp, start level 0.922 V, wells and loop output at rest 0.362 and 0.365 V, release error 0.58 and 1.12 mV (bstart_ss_cold)
+   * - bias_startup, tt
+     - settled 92.9 ns after EN and 118.7 ns after the ramp, start level 0.331 V, at rest 0.093 and 0.096 V, release error 1.03 and 42.1 mV (bstart_tt)
+   * - stress, ff_hot
+     - 2.263 V in the bias (XMW1, VWELL above VDD), 2.176 V in ctrl, 2.088 V in the buffers, 2.070 V in qvco_core (stress_ff_hot)
+   * - stress, tt
+     - 2.112 V in the bias (XMW1), 1.992 V in ctrl, 1.906 V in the buffers (stress_tt)
+   * - startup, ss_cold, 2 samples
+     - t90 64.0 and 71.2 ns, growth 0.98 and 1.00 per ns, least lag 52.8 and 57.8 degrees, core Q released at 51.3 ns (startup_ss_cold)
+
+The start-up figures come from main's core with its tank hold, which keeps core Q out of antiphase after its release. Against the second round, the loop's settling, the start level and the release error after the ramp are unchanged to within 1.2 ns and 0.2 mV. The faults of the clamp's start (see "Clamp presets of the third round") and of the release after the ramp at tt stay open.

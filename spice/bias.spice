@@ -174,8 +174,9 @@ XRSW ro runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.4
 XMS VLOOP y s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML1 s cl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5.8 nf=1 ad=1.682 as=1.682 pd=12.38 ps=12.38
 XCL VDDS VLOOP sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-* hold at VDD while EN is low, the rail is down or the reference is not running
-XMWU VLOOP run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold at the switched rail while EN is low, the rail is down or the reference is not running
+* On VDD, XCL's charge threw VLOOP 0.33 V above VDD when the header closed.
+XMWU VLOOP run VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy of the loop current
 XMSC xp y sc VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

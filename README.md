@@ -73,9 +73,9 @@ The main function holds at every corner and at both crossings, and a Q-leading s
 | Bias power | 0.8 mW at tt | 0.321 mW at tt on a fixed rail (bias_loop), 0.416 mW with the core running (bias_header); runs of commit 68562d0 in /work/runs/bias | bias_loop, bias_header |
 | Trim margin | at least 0 MHz | 42.5 to 93.1 MHz over the corners and supplies | trim |
 | Model frequency error | at most 1 % | 1.13 to 2.75 % (not met) | model |
-| Bias settling | at most 1000 ns | 11.5 to 162.3 ns (bias_startup of commit 68562d0 in /work/runs/bias, no sign-off run yet) | bias_startup |
+| Bias settling | at most 1000 ns | 118.7 ns at tt and 162.2 ns at ss_cold (bias_startup in /work/runs/bias/r3, no sign-off run yet) | bias_startup |
 
-The trimmed code's Kvco still changes sign once at 8 of the 9 corner and supply points. The loop output settles 91.7, 162.3 and 11.5 ns after EN at tt, ss_cold and ff_hot, against 60 ns, because at ss_cold it passes 0.92 V of forward bias 20 to 30 ns after EN while the clamp's OTA settles, and after the supply ramp at tt the filter's release moves the wells by 42.3 mV (bias_startup of commit 68562d0, doc/design_notes.rst). VWELL is still the largest source of the phase-noise estimate in the cold. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
+The trimmed code's Kvco still changes sign once at 8 of the 9 corner and supply points. The loop output settles 92.9 and 162.2 ns after EN at tt and ss_cold, against 60 ns, because at ss_cold it passes 0.92 V of forward bias 20 to 30 ns after EN while the clamp's OTA settles, and after the supply ramp at tt the filter's release moves the wells by 42.1 mV (bias_startup in /work/runs/bias/r3, doc/design_notes.rst). The core's wells lift VWELL 0.3 V above VDD just after EN, so the well stage reads 2.26 V at ff_hot in the stress bench. VWELL is still the largest source of the phase-noise estimate in the cold. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
 
 ### Run time
 
