@@ -430,6 +430,8 @@ With the hold on the switched rail (the only change of the round), the benches g
      - 2.263 V in the bias (XMW1, VWELL above VDD), 2.176 V in ctrl, 2.088 V in the buffers, 2.070 V in qvco_core (stress_ff_hot)
    * - stress, tt
      - 2.112 V in the bias (XMW1), 1.992 V in ctrl, 1.906 V in the buffers (stress_tt)
+   * - bias_level, ss_cold, 20 samples
+     - clamp sigma 0.0276 V at -40 C and 0.0081 V at 85 C, forward bias at ss, 85 C of 0.036 V at +3 sigma (level_ss_cold). The second round's 0.0362 V at -40 C came from the same draws, and the cause of the change was not traced.
    * - startup, ss_cold, 2 samples
      - t90 64.0 and 71.2 ns, growth 0.98 and 1.00 per ns, least lag 52.8 and 57.8 degrees, core Q released at 51.3 ns (startup_ss_cold)
 
