@@ -185,18 +185,18 @@ Revision 3 of the plan followed the landing that closed the sense and the well l
    * - R16
      - Core Q is released from another DC state than core I's, runs 20 to 38 MHz above it for about 30 ns, and the pair passes through antiphase in 9 of 12 runs.
      - blocks a row
-     - Core Q released from core I's DC state, and the path that seeds it on the Q-leading side cut.
+     - Both headers close at EN and a switch holds core Q's tank at its DC balance until the release, so core Q starts within a few mV of core I's wells and rails; the well short was removed, and the seed before the release now lags core I by 93 to 104 deg. startup at ss_cold over 10 samples gave least lags of 50.5 to 60.4 deg (scratch run at c34bd75).
      - startup_least_lag over 10 samples at ss_cold and restart_least_lag (least lag after the release above 0 deg).
    * - R17
      - At ss_cold the core does not grow at 0.02 V of forward bias, the start level spreads 0.115 V sigma over mismatch because it is a small difference of two currents, and the well stage arrives 40 to 72 ns after EN.
      - blocks a row
-     - A clamp built from quantities that match to a few mV, and wells at their start level within 20 ns of EN.
+     - The clamp is VBE less a resistor-ratio multiple of dVBE, formed in one OTA-held node, and the start-up node is released by the reference's own current. The spread rows are met; the wells reach their level 30 ns after EN at ss_cold, with the loop output overshooting to 0.92 V of forward bias (listed as bias_start_level).
      - The bias mismatch rows at ss_cold and 85 C; bias_startup (t_start_ns); startup_growth and startup_time over 10 samples.
    * - R18
      - An off band-bank bottom reaches 2.49 V at the start and 2.03 V in steady state at ff_hot with its switch gate at 0 V, and the oxide row covered only the core and varactors.
      - risks reliability
-     - Every device of every block held within 1.98 V, the start included.
-     - oxide_voltage over every block.
+     - The stress bench measures every MOS device of every block from EN over the whole run. The bank is held at 1.98 V at ff_hot by two switches in series and gates at 0.95 of their drive; the buffers run their inner stages from quiet rails; ctrl's floating nodes are held; the wells are tied to their rails while the headers close. What stays over 1.98 V is listed with its cause under oxide_voltage.
+     - oxide_voltage and oxide_voltage_3v3 (stress bench) at every corner.
    * - R19
      - The phase-noise, trim and model decks start with EN high from the operating point, where the release timer has already run, so the filter is in and the wells are frozen about 11 mV from the loop's level at tt.
      - risks rows
@@ -205,12 +205,12 @@ Revision 3 of the plan followed the landing that closed the sense and the well l
    * - R20
      - bias_startup switched the headers by ideal sources with an ideal kick, and bias_loop fed the switched rail from an ideal source, so the loop through core current and header drop was in no stability run.
      - risks rows
-     - The real ctrl and headers in bias_startup, a step through the real header in bias_header at tt and ss_cold, at_clamp from the loop gain.
-     - bias_startup, bias_loop and bias_header.
+     - bias_startup runs the real ctrl, headers and core from EN and from a supply ramp; bias_header steps the loop through the real header with the core running (72 deg from the overshoot at tt; at ss_cold the loop rests on its clamp); bias_loop takes at_clamp from the loop gain.
+     - bias_startup, bias_header (loop_stability_header at tt) and bias_loop.
    * - R21
      - A function sample whose wells still move gave no figure, so the phase error was read on 25 of 30 samples, and the window opened later at 1.62 V than elsewhere.
      - blocks a row
-     - One window at every supply; the lag printed in every sample, and the well drift a figure with its own row.
+     - One window, opening 160 ns after EN at every supply; the lag is printed in every sample, and the well drift is a figure held by well_settled and well_settled_samples.
      - phase_error over 30 samples; the well-drift row.
    * - R22
      - The phase-noise estimate cut the wells' read-out before their common-mode tail had decayed and left out the varactor gate resistors and VTUNE's source, about 4 dB in all.
@@ -220,32 +220,32 @@ Revision 3 of the plan followed the landing that closed the sense and the well l
    * - R23
      - Each coupling-section resistor was 54 % head resistance, and the n-well's own resistance was in no netlist.
      - risks a row
-     - Body-dominated coupling resistors, and the n-well resistance in the schematic as an estimate.
+     - Body-dominated coupling resistors, and the n-well resistance in the schematic as an estimate. With and without it the net lag stays 31 to 54 deg at ff, -40 C, 1.98 V and 118 to 151 deg at ss, 85 C, 1.62 V (coupling, scratch runs).
      - coupling rows at every corner and both crossings, run with and without the estimate.
    * - R24
      - The wire and load estimates outside the core sat inside qvco_core and would vanish with it once drawn.
      - risks rows
-     - Out-of-core estimates moved to barley_quad.spice, equal for both tanks.
+     - The route, buffer-input and detector-tap estimates were moved to barley_quad.spice, equal for both tanks.
      - function on the extracted core, once drawn.
    * - R25
      - Core Q comes up near the net coupling phase, not at 90 deg, and the lock slot of 40 ns may be too short for the lock time constant.
      - blocks a row
-     - The lock slot budgeted from m and the net phase measured at ss_cold, with the net lag centred near 90 deg there.
+     - The coupling bench prints m, the lock time constant and the lock range: m 0.046, 0.077 and 0.108 and tau 7.5, 6.4 and 5.2 ns at ss_cold, tt and ff_hot, with a net lag of 101 to 115 deg at ss_cold. About 17 ns of lock follows about 5 ns of growth at ss_cold, inside the 40 ns slot.
      - The coupling bench prints m, the lock time constant and the lock range; startup_time.
    * - R26
      - Growing at 0.2 per ns from the thermal level, core I needs about 45 ns to half amplitude, and forced wells overstate the running core's growth.
      - blocks a row
-     - At least 0.35 per ns at the low end of the start level, measured on the running core with its wells fed by the bias.
+     - startup prints the growth from 1 % to 30 % of the final amplitude on the running core; 0.92 to 1.15 per ns over 10 samples at ss_cold (scratch run at c34bd75).
      - startup_growth over 10 samples at ss_cold (growth from 1 % to 30 % of the final amplitude).
    * - R27
      - An off bank switch sees twice the bottom excursion from drain to source, so no bottom bias keeps a single nfet_01v8 within 1.98 V.
      - blocks a row (the project's own)
-     - Two nfet_01v8 in series a unit, each twice as wide, with the off bottoms near 0.9 V.
+     - Two nfet_01v8 in series a unit, each twice as wide, the off bottoms' level taken from 0.9 of the tank's common mode, and the gates at 0.95 of their drive. The bank step fell 8.2 % and its Q at code 15 from 31.5 to 27.5.
      - oxide_voltage over every block at ff_hot, start included; trim margins with the new bank step.
    * - R28
      - The clamp's spread in volts is about the same at 85 C as at -40 C, so its +3 sigma end would sit near 0.15 V of DC forward bias at 85 C against 0.08 V, and the junction row runs no samples.
      - blocks a rule, risks a row
-     - Clamp sigma at most 0.017 V at 85 C and 0.04 V at -40 C, from quantities that match to a few mV.
+     - The clamp built from a junction voltage and a resistor ratio: sigma 0.028 to 0.036 V at ss_cold and about 0.008 V at 85 C over 20 and 40 samples, in bias_level runs of the successive bias rounds.
      - The bias mismatch rows over 20 samples at ss_cold and at 85 C.
    * - R29
      - At ss, 85 C, 1.62 V the net lag is 145 deg, and a well resistance like the one that added 14 to 22 deg at ff, -40 C would take it near 160 deg.
