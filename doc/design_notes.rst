@@ -234,7 +234,7 @@ The pair no longer passes through antiphase: over 10 samples at ss_cold the leas
 Wells above VDD when the headers close
 --------------------------------------
 
-When the headers close, the switched rails step from about 0.4 V to VDD and the tank common modes from 0 to about 0.6 V. The PMOS junctions and the coupling MIMs carry both steps into the wells, which jump about 0.45 V above VDD at ss_cold and 0.8 V at ff, -40 C, 1.98 V, and push VWELL itself to 1.73 V. The wells then follow VWELL down with about 20 ns. At ss_cold the forward bias is -0.31 V 10 ns after EN, -0.11 V at 30 ns and crosses zero only at 50 ns, as VWELL falls once the bias runs, so core I starts growing only about 55 ns after EN (the scratch rerun of startup sample 1 at ss_cold). The bias must sink that charge (about 0.45 V on each well's 1 pF) within a few nanoseconds of EN for the start budget's 20 ns, or the wells must be held at VWELL while the headers close. This is open.
+When the headers close, the switched rails step from about 0.4 V to VDD and the tank common modes from 0 to about 0.6 V. The PMOS junctions and the coupling MIMs carry both steps into the wells, which jump about 0.45 V above VDD at ss_cold and 0.8 V at ff, -40 C, 1.98 V, and push VWELL itself to 1.73 V. The wells then follow VWELL down with about 20 ns. At ss_cold the forward bias is -0.31 V 10 ns after EN, -0.11 V at 30 ns and crosses zero only at 50 ns, as VWELL falls once the bias runs, so core I starts growing only about 55 ns after EN (the scratch rerun of startup sample 1 at ss_cold). The bias must sink that charge (about 0.45 V on each well's 1 pF) within a few nanoseconds of EN for the start budget's 20 ns, or the wells must be held at VWELL while the headers close. The well hold described under "Well kick at the header edge" now ties each well to its own switched rail while the headers close.
 
 On bank switches over the limit
 -------------------------------
@@ -299,7 +299,7 @@ PRE dipped 0.08 V below VSS when ENB fell, because it floats between its pull-do
 First stage at core Q's release
 -------------------------------
 
-At ff_hot the Q buffers' input X reaches 2.20 V 7.7 ns after EN (2.31 V before the quiet rails), and the buffers read 2.40 V at ff, -40 C and 2.23 V at tt (function, nominal). Those two figures have not been traced to a device. Core Q's header closes there, 2 ns after the preset pulse has ended, and tank Q's common mode steps from 0.4 to 1.0 V. The coupling MIM passes 0.8 of that step to X on top of the swing, and the self-bias takes about 12 ns to bring X back. The I buffers see the same step at core I's header 0.4 ns after EN, inside the preset pulse, and their X stays within the supply once ENL rises fast enough: with a 1 um local pull-up the footers were still off at the step and X reached 2.43 V. This exposure belongs to the core's start. A core Q header that closes with core I's puts the step inside the preset pulse.
+At ff_hot the Q buffers' input X reaches 2.20 V 7.7 ns after EN (2.31 V before the quiet rails), and the buffers read 2.40 V at ff, -40 C and 2.23 V at tt (function, nominal). Those two figures have not been traced to a device. Core Q's header closes there, 2 ns after the preset pulse has ended, and tank Q's common mode steps from 0.4 to 1.0 V. The coupling MIM passes 0.8 of that step to X on top of the swing, and the self-bias takes about 12 ns to bring X back. The I buffers see the same step at core I's header 0.4 ns after EN, inside the preset pulse, and their X stays within the supply once ENL rises fast enough: with a 1 um local pull-up the footers were still off at the step and X reached 2.43 V. This exposure belongs to the core's start. A core Q header that closes with core I's puts the step inside the preset pulse. Core Q's header now closes with core I's, and the tank hold keeps core Q's common mode with core I's, so the Q buffers see the step inside the preset pulse too.
 
 Clamp from a junction voltage and a resistor ratio
 --------------------------------------------------
@@ -528,3 +528,8 @@ Before the holds the same benches gave 58.8 deg and 0.210 V at ff_hot and 33.1 d
      - t90 64.0 and 71.2 ns, growth 0.98 and 1.00 per ns, least lag 52.8 and 57.8 degrees, core Q released at 51.3 ns (startup_ss_cold)
 
 The start-up figures come from main's core with its tank hold, which keeps core Q out of antiphase after its release. Against the second round, the loop's settling, the start level and the release error after the ramp are unchanged to within 1.2 ns and 0.2 mV. The faults of the clamp's start (see "Clamp presets of the third round") and of the release after the ramp at tt stay open.
+
+Start with every piece in
+-------------------------
+
+With the tank hold, the well hold, the junction-and-ratio clamp and the reference-released start-up node together, startup at ss_cold over 10 samples gave t90 of 60.0 to 66.5 ns, core I growth of 0.92 to 1.15 per ns, core Q released 46.7 to 49.6 ns after EN and a least lag after the release of 50.5 to 60.4 degrees, and restart gave 69.6 ns with a least lag of 51.9 degrees (scratch run at c34bd75, before ctrl's edge fixes and the loop-output hold on the switched rail). The overshoot of the loop output to about 0.92 V of forward bias in the first 30 ns, listed as a fault of the bias's start, is what drives core I this fast. The whole sign-off run holds the same rows over the final netlist (README, Status).
