@@ -533,3 +533,9 @@ Start with every piece in
 -------------------------
 
 With the tank hold, the well hold, the junction-and-ratio clamp and the reference-released start-up node together, startup at ss_cold over 10 samples gave t90 of 60.0 to 66.5 ns, core I growth of 0.92 to 1.15 per ns, core Q released 46.7 to 49.6 ns after EN and a least lag after the release of 50.5 to 60.4 degrees, and restart gave 69.6 ns with a least lag of 51.9 degrees (scratch run at c34bd75, before ctrl's edge fixes and the loop-output hold on the switched rail). The overshoot of the loop output to about 0.92 V of forward bias in the first 30 ns, listed as a fault of the bias's start, is what drives core I this fast. The whole sign-off run holds the same rows over the final netlist (README, Status).
+
+Loop rise at ss, 85 C after the bias rounds
+-------------------------------------------
+
+The whole sign-off run at 6bf4183 found what the single-corner runs of the bias rounds had not covered. At ss, 85 C, 1.62 V the loop output rises from about zero to 0.46 V of forward bias 70 to 90 ns after EN and decays with about 40 ns, so the junction row reads 0.513 V (0.141 to 0.180 V before the bias rounds), the well level still moves 44 mV in the function window, and the phase-noise pilot settles on a point with steep well pushing (-100.99 dBc/Hz against -120.08 before). At ss_cold the wells sit 5.2 mV from the loop output in the phase-noise pilot, past its 5 mV guard, and move 10 mV in the function window, because the loop settles 162 ns after EN. The cause has not been traced past the bias's start (the clamp OTA's settling, bias_start_level); no fix has been tried yet.
+

@@ -1,6 +1,6 @@
 # Barley-Quad
 
-Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 5 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, and clamps the forward well bias with a temperature-shaped limit. A copy of the loop's current drives a separate well stage, whose gate is low-pass filtered through 7.6 MOhm of res_high_po into 3 pF, so the wells' own DC current never flows through the filter. A 4-bit binary MIM band bank, pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core.
+Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 5 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, and clamps the forward well bias with a limit formed from a junction voltage less a resistor-ratio multiple of dVBE, which matches to a few mV. A copy of the loop's current drives a separate well stage, whose gate is low-pass filtered through 7.6 MOhm of res_high_po into 3 pF, so the wells' own DC current never flows through the filter. A 4-bit binary MIM band bank (each unit switched by two nfet_01v8 in series), pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF, whose inner stages run from quiet rails, complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core.
 
 The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 29 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench. A 4 pF MIM holds VTUNE inside the macro, because the varactors of both cores draw their second-harmonic current from it and an undecoupled VTUNE couples the cores a second time. Both headers close at EN, and a switch across core Q's tank holds it at its DC balance until a peak detector on core I's tank finds core I above half its amplitude. Core Q then starts from core I's rail, well and common-mode levels and grows under core I's injection, so the pair does not slip through antiphase. An identical switch, always off, loads core I's tank equally. EN low clears the whole start sequence.
 
@@ -36,11 +36,13 @@ While you work, run one bench at one corner, for example
 
 | Bench | Kind | Prints |
 |---|---|---|
-| function | deck, post benches.waveform | iq_deg, phase_err_deg, imbalance_db, ripple_pct, p_mw, p_cores_mw, p_other_mw, i_core_i_ma, i_core_q_ma, fwd_v, vwell_drift_mv, vsw_fwd_v, vmax_ox_v, f_ghz, swing_v |
-| startup | deck, post benches.waveform | t90_ns, q_release_ns |
-| restart | deck, post benches.waveform | t90_ns after a 100 ns EN low, q_release_ns |
+| function | deck, post benches.waveform | iq_deg, phase_err_deg, imbalance_db, ripple_pct, p_mw, p_cores_mw, p_other_mw, i_core_i_ma, i_core_q_ma, fwd_v, vwell_drift_mv, vsw_fwd_v, f_ghz, swing_v |
+| stress | deck, post benches.waveform stress | vmax_ox_v and one vmax_ox_<cell>_v a block, every MOS device from EN over the whole run |
+| bias_level | deck | clamp_v, fwd_v over mismatch samples (operating point) |
+| startup | deck, post benches.waveform | t90_ns, q_release_ns, least_lag_deg, growth_per_ns |
+| restart | deck, post benches.waveform | t90_ns after a 100 ns EN low, q_release_ns, least_lag_deg |
 | wrong_sense | command, benches.coupling_bench sense | iq_deg after a Q-leading kick, on qvco_core and its inductors |
-| coupling | command, benches.coupling_bench phase | net_phase_deg (replayed back-gate injection), well_swing_v |
+| coupling | command, benches.coupling_bench phase | net_phase_deg (replayed back-gate injection), well_swing_v, coupling_ratio, tau_lock_ns, lock_range_pct |
 | bias_loop | deck | pm_deg in both filter states, ugf_mhz, fwd_v, i_replica_ua, p_bias_mw, at_clamp, at_vdd, vwell_noise_nv, vloop_noise_nv |
 | bias_startup | deck | t_settle_ns, t_start_ns, release_error_mv, fwd_v |
 | bias_header | deck | step_mv, overshoot_pct, step_pm_deg, tail_ripple_mv, at_clamp and p_bias_mw for a 5 mV step through the real header, the running core in the loop |
@@ -51,51 +53,56 @@ While you work, run one bench at one corner, for example
 
 ## Status
 
-The main function holds at every corner and at both crossings, and a Q-leading start returns to I leading at every point of the wrong_sense bench. Four of the ten mismatch samples at ss_cold do not start within the start-up limit. Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606c4, which runs `signoff run signoff/barley_quad.toml`) unless another run is named. signoff/pending lists each row that is not met, with its reason.
+Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit 6bf4183, which runs `signoff run signoff/barley_quad.toml`). That run ended SIGNOFF FAIL, because eight rows missed that were not yet on the pending list; signoff/pending now lists each of them with its cause, and the circuit has not changed since. A second run at 7d0fb89, which changes only the pending list, was started and its verdict is not recorded here.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Q lags I, every corner | 84 to 96 deg | 90.11 to 90.96 deg | function |
-| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | 90.09 deg | function |
-| Steady amplitude ripple | at most 2 % | 0.09 to 0.13 % | function |
-| Amplitude imbalance | at most 1 dB | under 0.0006 dB | function |
-| Power, outputs loaded | at most 20 mW | 18.11 mW at tt | function |
-| Source-well forward at 85 C | at most 0.3 V | 0.141 to 0.180 V | function at 85 C |
-| Phase error, mean + 3 sigma | within 6 deg | 5.14 deg over 25 of 30 samples (mean 0.34, sigma 1.60 deg); 5 samples not measured, the well level still moves in the window | function, 30 samples at tt |
-| Start-up at ss_cold | at most 100 ns | 78.4 to 91.5 ns in 6 of 10 samples; 2 samples do not settle and 2 never release core Q within 160 ns (not met) | startup |
-| Re-enable after a 100 ns EN low | at most 100 ns | 71.6 ns at ss_cold | restart |
-| Q-leading start returns | 84 to 96 deg | 89.99 to 90.07 deg at all 12 points | wrong_sense |
-| Net coupling phase | 20 to 160 deg | 48.2 to 113.0 deg over the corners, 29.5 to 46.0 deg at ff, -40 C, 1.98 V, 109.2 to 144.2 deg at ss, 85 C, 1.62 V | coupling |
-| Well swing at ff_hot | at most 0.22 V | 0.2191 V | coupling |
-| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -115.13 dBc/Hz at ss_cold (VWELL 63 %) to -120.08 dBc/Hz at ss, 85 C; -118.54 dBc/Hz at tt (stretch limit -112) | pnoise |
-| Well loop phase margin | at least 45 deg | 81.4 deg at tt, unity gain at 41 MHz | bias_loop |
-| Filtered well-level noise at 1 MHz | at most 15 nV per root Hz | 10.6 nV at tt | bias_loop |
-| Bias power | 0.8 mW at tt | 0.321 mW at tt on a fixed rail (bias_loop), 0.416 mW with the core running (bias_header); runs of commit 68562d0 in /work/runs/bias | bias_loop, bias_header |
-| Trim margin | at least 0 MHz | 42.5 to 93.1 MHz over the corners and supplies | trim |
-| Model frequency error | at most 1 % | 1.13 to 2.75 % (not met) | model |
-| Bias settling | at most 1000 ns | 118.7 ns at tt and 162.2 ns at ss_cold (bias_startup in /work/runs/bias/r3, no sign-off run yet) | bias_startup |
+| Q lags I, every corner | 84 to 96 deg | 90.11 to 91.34 deg | function |
+| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | 90.11 deg | function |
+| Steady amplitude ripple | at most 2 % | 0.12 to 0.17 % | function |
+| Amplitude imbalance | at most 1 dB | under 0.003 dB | function |
+| Power, outputs loaded | at most 20 mW | 17.70 mW at tt | function |
+| Source-well forward at 85 C | at most 0.3 V | 0.179 V at tt and ff_hot, 0.513 V at ss (not met) | function at 85 C |
+| Phase error, mean + 3 sigma | within 6 deg | 3.86 deg over 30 of 30 samples at tt | function |
+| Start-up at ss_cold | at most 100 ns | 60.2 to 68.5 ns over 10 samples | startup |
+| Least lag after core Q's release | above 0 deg | 44.9 to 55.6 deg over 10 samples | startup |
+| Core I growth at ss_cold | at least 0.35 per ns | 0.93 to 1.30 per ns | startup |
+| Re-enable after a 100 ns EN low | at most 100 ns | 70.0 ns, least lag 49.1 deg | restart |
+| Q-leading start returns | 84 to 96 deg | 89.64 to 90.00 deg | wrong_sense |
+| Net coupling phase | 20 to 160 deg | 63.6 to 123.6 deg over the corners, 35.2 to 53.0 deg at ff, -40 C, 1.98 V, 122.9 to 150.5 deg at ss, 85 C, 1.62 V | coupling |
+| Well swing at ff_hot | at most 0.22 V | 0.2014 V | coupling |
+| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -114.05 to -119.19 dBc/Hz; -100.99 at ss, 85 C and no value at ss_cold (not met) | pnoise |
+| Well loop phase margin | at least 45 deg | 86.9 deg at tt | bias_loop |
+| Loop margin through the real header | at least 45 deg | 72.9 deg at tt | bias_header |
+| Clamp spread | at most 0.04 V at -40 C, 0.017 V at 85 C | 0.022 V and 0.005 V sigma over 20 samples | bias_level |
+| Well forward bias at 85 C, mean + 3 sigma | at most 0.08 V | 0.084 V at tt (not met) | bias_level |
+| Device voltage, 1.8 V devices | at most 1.98 V | 2.09 to 2.30 V, the bias's start devices (not met); bank 1.98 V at ff_hot | stress |
+| Trim margin | at least 0 MHz | 55.6 to 99.6 MHz | trim |
+| Model frequency error | at most 1 % | 0.85 to 1.52 % (not met) | model |
+| Bias settling | at most 1000 ns | up to 162.2 ns | bias_startup |
 
-The trimmed code's Kvco still changes sign once at 8 of the 9 corner and supply points. The loop output settles 92.9 and 162.2 ns after EN at tt and ss_cold, against 60 ns, because at ss_cold it passes 0.92 V of forward bias 20 to 30 ns after EN while the clamp's OTA settles, and after the supply ramp at tt the filter's release moves the wells by 42.1 mV (bias_startup in /work/runs/bias/r3, doc/design_notes.rst). The core's wells lift VWELL 0.3 V above VDD just after EN, so the well stage reads 2.26 V at ff_hot in the stress bench. VWELL is still the largest source of the phase-noise estimate in the cold. Both are listed in signoff/pending. At 1.62 V the cores start 70 to 90 ns after EN, so the function bench opens its steady window at 160 ns there and at 110 ns otherwise.
+The trimmed code's Kvco still changes sign once at every corner and supply point. The bias's loop output passes 0.92 V of forward bias 20 to 30 ns after EN at ss_cold and settles 162 ns after EN; that overshoot drives the fast start, but at ss, 85 C the same loop rises to about 0.46 V of forward bias 70 to 90 ns after EN, which fails the junction row and leaves the phase-noise pilot on an unsettled point. signoff/pending lists these with the recorded attempts.
 
 ### Run time
 
-The whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit ef606c4) took 24.5 minutes on 8 cores and used 176 CPU-minutes (user and system time of the whole command), against about 150 in the plan. A second run of the same circuit (commit 4cfe0b5, which changes only documents) took 28.7 minutes and 206 CPU-minutes, with the same figures. Earlier runs of the same bench set used 173 and 184 CPU-minutes, and the first used 445. Each bench's share below is the time from the start to the last file of each run folder in that run, summed over its runs. Every ngspice run is single-threaded and at most eight ran at once, so this is close to CPU time.
+The whole sign-off run at 6bf4183 took 38.9 minutes on 8 cores and used 285.8 CPU-minutes (user and system time of the whole command), against about 150 in the plan, so a two-core machine would need about 143 minutes, over CI's 120 (listed as cpu_budget). Each bench's share below is the time from the start to the last file of each run folder in that run, summed over its runs.
 
-| Bench | Runs | Minutes, all runs | Seconds a run |
-|---|---|---|---|
-| pnoise | 7 | 69.5 | 596 |
-| function | 37 | 45.5 | 74 |
-| trim | 9 | 31.9 | 213 |
-| startup | 10 | 10.3 | 62 |
-| model | 3 | 6.8 | 135 |
-| bias_startup | 3 | 4.9 | 98 |
-| wrong_sense | 12 | 2.7 | 14 |
-| restart | 1 | 1.9 | 115 |
-| coupling | 5 | 1.2 | 14 |
-| buffer | 3 | 0.2 | 3 |
-| bias_loop | 1 | 0.1 | 6 |
-
-The planted fault's rerun of function_tt took a further 71 s. The phase-noise bench is the largest share. Its pair run holds 64 impulses 5 ns apart, and its count and spacing are held by its own convergence (pnoise_convergence in signoff/pending). The step limits of the other benches were cut in two earlier rounds (doc/design_notes.rst, "Sign-off run time"). At 176 to 206 CPU-minutes a two-core machine would need at least 88 to 103 minutes, within the 120 minutes of CI but with little room. signoff/pending lists the budget.
+| Bench | Runs | Minutes, all runs |
+|---|---|---|
+| pnoise | 7 | 104.9 |
+| function | 37 | 80.9 |
+| trim | 9 | 39.1 |
+| bias_startup | 3 | 15.4 |
+| startup | 10 | 13.4 |
+| model | 3 | 9.2 |
+| stress | 3 | 7.5 |
+| wrong_sense | 12 | 4.3 |
+| bias_header | 1 | 3.3 |
+| restart | 1 | 3.1 |
+| coupling | 5 | 2.5 |
+| bias_level | 40 | 0.9 |
+| buffer | 3 | 0.2 |
+| bias_loop | 1 | 0.1 |
 
 ## Layout of the project
 
