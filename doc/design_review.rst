@@ -61,7 +61,7 @@ The plan was reviewed once before design work, as three independent readings tha
 Second round
 ------------
 
-Revision 2 of the plan followed the first whole-circuit landing, and one independent reading worked cases through its changes: the coupling network, the start order, the well level and its filter, the phase-error and tuning budgets, and the CPU plan. Nothing was simulated in that reading. A separate reading of the plan and the specification found further cases (S1 to S5), of which S3 belongs to the start order and is entered here; the others are entered with the parts they concern.
+Revision 2 of the plan followed the first whole-circuit landing, and one independent reading worked cases through its changes: the coupling network, the start order, the well level and its filter, the phase-error and tuning budgets, and the CPU plan. Nothing was simulated in that reading. A separate reading of the plan and the specification found further cases (S1 to S5). Nothing was simulated in that reading either. Each case held for the plan, and S1, S2, S4 and S5 are open until the parts they concern are built, each with its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,28 @@ Revision 2 of the plan followed the first whole-circuit landing, and one indepen
    * - S3
      - Core Q released a few ns after core I grows from noise at ss_cold, and with a lock time constant of about 30 ns or more a start near the wrong mode takes past 100 ns.
      - blocks a row
-     - Core Q is released only once core I has reached more than half its amplitude (60 to 100 %). Core I still seeds core Q through its wells while core Q is off, about 45 deg on the Q-leading side, so the lock transient remains in t90.
+     - Core Q is released only once core I has reached more than half its amplitude (60 to 100 %), and its tank is held at its DC balance until then (R16), so it comes up near the net coupling phase and closes on quadrature with the lock time constant.
      - startup_time at ss_cold over 10 samples; restart_time.
+   * - S1
+     - Every row runs on the schematic, which has no layout asymmetry. A drawn core whose two tanks differ by 0.1 % in capacitance would miss the phase-error limit, and a layout edit that breaks LVS would still pass.
+     - blocks rows
+     - qvco_core gets a configuration of kind analog (DRC, LVS and extraction on every landing), and its layout key makes phase_noise and phase_error simulate the extracted core in the whole circuit.
+     - qvco_core_layout in signoff/pending until the core is drawn.
+   * - S2
+     - The trim bench picks a code at each supply, so a part trimmed once is never swept over supply, and the tuning budget has no term for supply pushing.
+     - blocks a row
+     - The code is picked at 1.8 V and 27 C and then swept at the run's own supply at -40 and 85 C. The supply pushing is added to the tuning budget.
+     - trim_once in signoff/pending until the trim bench is rebuilt.
+   * - S4
+     - Impulses 5 ns apart in one run are neither injected from nor read in a settled state, because the I-Q phase relaxes with the lock time constant (5 to 7.5 ns by the coupling bench), so each reading mixes the two cores' shares and earlier impulses.
+     - risks a row
+     - Each impulse starts from a saved settled state and is read after several lock time constants, with a coupled-tank test of known answer for the estimator.
+     - pnoise_settled_state in signoff/pending until the estimator is completed.
+   * - S5
+     - Noise that moves the frequency through the varactor gates and the switched rails is missing from the estimate, about 3 dB at a steep tuning slope.
+     - risks a row
+     - Impulses at the varactor gates and switched rails too, each followed until its node has recovered, at the VTUNE of the steepest slope.
+     - pnoise_paths in signoff/pending until the estimator is completed.
 
 Later changes
 -------------
