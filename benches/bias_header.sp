@@ -11,9 +11,10 @@ Barley-Quad well-level loop step through the real header
 .subckt tcell VDD EN VLOOP VSENSE VWELL VDDS IP IN QP QN
 VMD VDD VDDB 0
 VMS VDDS VDDSB 0
+VMSQ VDDSQ VDDSQB 0
 XCTRL VDD 0 EN 0 0 0 VDD IP IN QP QN ENB_I ENB_Q WELL_HOLDB D0 D1 D2 D3 ctrl
-X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
-XC VDD 0 ENB_I ENB_Q WELL_HOLDB VWELL VT D0 D1 D2 D3 IP IN QP QN VDDS qvco_core
+X VDDB 0 EN VDDSB VDDSQB VWELL VLOOP VSENSE bias
+XC VDD 0 ENB_I ENB_Q WELL_HOLDB VWELL VT D0 D1 D2 D3 IP IN QP QN VDDS VDDSQ qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 VVT VT 0 {vtune}
@@ -65,7 +66,7 @@ ELR LRF 0 DR LR 1
 RLR LRF LRS 1k
 CLR LRS 0 2p
 
-.save v(lts) v(lrs) v(vddtr) v(dt) i(v.xt.vmd) i(v.xt.vms)
+.save v(lts) v(lrs) v(vddtr) v(dt) v(xt.vddsq) i(v.xt.vmd) i(v.xt.vms) i(v.xt.vmsq)
 
 .options klu
 
@@ -74,7 +75,7 @@ CLR LRS 0 2p
 tran 0.1n 190n 0 0.1n
 
 * bias power while the core runs
-let p_bias_inst = (v.xt.vmd#branch * v(vddtr) + v.xt.vms#branch * v(dt)) * 1e3
+let p_bias_inst = (v.xt.vmd#branch * v(vddtr) + v.xt.vms#branch * v(dt) + v.xt.vmsq#branch * v(xt.vddsq)) * 1e3
 meas tran p_bias_mw avg p_bias_inst from=110n to=129n
 
 * step response, the stepped copy less the reference copy

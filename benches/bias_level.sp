@@ -1,7 +1,7 @@
 Barley-Quad well-level mismatch bench
 
-* Each copy is the bias on its real well load, a qvco_core on its inductors with its headers off, and its
-* switched rail held at 98.7 % of VDD, the rail's mean level while the core runs (bias_loop does the same).
+* Each copy is the bias on its real well load, a qvco_core on its inductors with its headers off, and both
+* switched rails held at 98.7 % of VDD, their mean level while the cores run (bias_loop does the same).
 * Copy 1 runs free, so its wells sit where the loop puts them. Copy 2 holds the loop's comparison node at
 * VDD, so its output and its wells rest on the clamp whatever the loop would ask for.
 
@@ -10,9 +10,9 @@ REN VDD EN 1k
 VDSS VDDSS 0 {0.987*vdd}
 
 .subckt cell VDD EN VDDSS VWELL VLOOP VDDS
-X VDD 0 EN VDDS VWELL VLOOP VLOOP bias
+X VDD 0 EN VDDS VDDS VWELL VLOOP VLOOP bias
 RDS VDDSS VDDS 0.01
-XC VDD 0 VDD VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
+XC VDD 0 VDD VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS VDDS qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 VVT VT 0 0.9

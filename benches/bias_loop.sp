@@ -3,7 +3,7 @@ Barley-Quad well-level loop bench
 * Copies 1 to 6 are the bias with its real well load, a qvco_core on its inductors, for the small-signal loop
 * gain. The loop is broken between VLOOP and VSENSE: copies 1 and 4 inject a voltage there, copies 2 and 5 a
 * current, copies 3 and 6 are closed. Copies 4 to 6 hold the release timer at zero, so the well stage's gate
-* filter stays bypassed and its follower runs at its raised current. Their switched rail comes from a source
+* filter stays bypassed and its follower runs at its raised current. Their switched rails come from a source
 * at 98.7 % of VDD, because with the header on .op puts the core at its metastable rest, where the header
 * drop responds to VWELL as the running core's does not.
 * The loop through the real header and the running core is stepped in bias_header.
@@ -15,9 +15,9 @@ VDSS VDDSS 0 {0.987*vdd}
 .subckt cell VDD EN VDDSS VLOOP VSENSE VWELL VDDS
 VMD VDD VDDB 0
 VMS VDDS VDDSB 0
-X VDDB 0 EN VDDSB VWELL VLOOP VSENSE bias
+X VDDB 0 EN VDDSB VDDSB VWELL VLOOP VSENSE bias
 RDS VDDSS VDDS 0.01
-XC VDD 0 VDD VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS qvco_core
+XC VDD 0 VDD VDD VDD VWELL VT 0 0 0 0 IP IN QP QN VDDS VDDS qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 VVT VT 0 0.9

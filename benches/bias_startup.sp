@@ -10,8 +10,8 @@ Barley-Quad well-level start-up bench
 
 .subckt chain VDD VSS EN B0 B1 B2 B3 VTUNE
 XCTRL VDD VSS EN B0 B1 B2 B3 IP IN QP QN ENB_I ENB_Q WELL_HOLDB D0 D1 D2 D3 ctrl
-XBIAS VDD VSS EN VDDS_I VWELL VLOOP VLOOP bias
-XCORE VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
+XBIAS VDD VSS EN VDDS_I VDDS_Q VWELL VLOOP VLOOP bias
+XCORE VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I VDDS_Q qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 .ends chain

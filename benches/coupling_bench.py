@@ -34,7 +34,7 @@ HEADER_DROP = 0.02
 # differential tank inductance of ind_q10, for the tank Q and the cross-check of the detune
 INDUCTANCE = 6.2e-9
 
-RECORD_NODES = ("ip", "in", "qp", "qn", "vdds_i", "xc.vdds_q", "xc.ibp", "xc.ibn", "xc.qbp", "xc.qbn")
+RECORD_NODES = ("ip", "in", "qp", "qn", "vdds_i", "vdds_q", "xc.ibp", "xc.ibn", "xc.qbp", "xc.qbn")
 SENSE_NODES = ("ip", "in", "qp", "qn")
 
 # qvco_core on its two inductors and the top level's route estimates, wells from a DC level through the
@@ -52,7 +52,7 @@ VEN ENBS 0 0
 REI ENBS ENB_I 1k
 REQ ENBS ENB_Q 1k
 {bits}
-XC VDD 0 ENB_I ENB_Q VDD VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
+XC VDD 0 ENB_I ENB_Q VDD VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I VDDS_Q qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 CRIP IP 0 20f
@@ -92,7 +92,7 @@ wrdata replay.txt {vectors}
 # each core's nodes, and the tank nodes that drive its P-side and N-side wells
 CORES = {
     "i": {"rail": "vdds_i", "p": "ip", "n": "in", "wells": ("xc.ibp", "xc.ibn"), "drive": ("qp", "qn")},
-    "q": {"rail": "xc.vdds_q", "p": "qp", "n": "qn", "wells": ("xc.qbp", "xc.qbn"), "drive": ("in", "ip")},
+    "q": {"rail": "vdds_q", "p": "qp", "n": "qn", "wells": ("xc.qbp", "xc.qbn"), "drive": ("in", "ip")},
 }
 
 

@@ -37,9 +37,9 @@ BIAS_DECK = """Barley-Quad bias block run
 {cells}
 VDD VDD 0 {{vdd}}
 VEN EN 0 {{vdd}}
-* the switched rail at its running level, 1.3 % below VDD
+* both switched rails at their running level, 1.3 % below VDD
 EDDS VDDS 0 VDD 0 0.987
-XB VDD 0 EN VDDS VWELL VLOOP VLOOP bias
+XB VDD 0 EN VDDS VDDS VWELL VLOOP VLOOP bias
 .control
 tran 1n 2u
 meas tran vwell avg v(vwell) from=1.5u to=2u
@@ -62,7 +62,7 @@ VIP IP 0 SIN({{cm}} {{amp}} {frequency} 0 0 0)
 VIN IN 0 SIN({{cm}} {{amp}} {frequency} 0 0 180)
 VQP QP 0 SIN({{cm}} {{amp}} {frequency} 0 0 -90)
 VQN QN 0 SIN({{cm}} {{amp}} {frequency} 0 0 90)
-XC VDD 0 ENB ENB VDD VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
+XC VDD 0 ENB ENB VDD VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I VDDS_Q qvco_core
 .save v(ip) v(in) v(qp) v(qn) i(vip) i(vqp)
 .options klu
 .control
@@ -106,7 +106,7 @@ VVT VTUNE 0 0.9
 VEI ENB 0 0
 RI IP IN 10
 RQ QP QN 10
-XC VDD 0 ENB ENB VDD VWELL VTUNE 0 0 0 0 IP IN QP QN VDDS_I qvco_core
+XC VDD 0 ENB ENB VDD VWELL VTUNE 0 0 0 0 IP IN QP QN VDDS_I VDDS_Q qvco_core
 .control
 op
 echo "common $&v(ip)" > common.txt
@@ -123,7 +123,7 @@ VWL VWELL 0 {vwell}
 VVT VTUNE 0 {vtune}
 VEI ENB 0 0
 {bits}
-XC VDD 0 ENB ENB VDD VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
+XC VDD 0 ENB ENB VDD VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I VDDS_Q qvco_core
 XLI IP IN ind_q10
 XLQ QP QN ind_q10
 IKI IN IP PULSE(0 2m 0.2n 20p 20p 80p 1)

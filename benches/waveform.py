@@ -9,8 +9,8 @@ import numpy as np
 from benches import oxide
 
 
-# Core I's switched rail is a port of qvco_core, for the bias, so it carries the top level's name.
-RAILS = {"i": "xdut.vdds_i", "q": "xdut.xcore.vdds_q"}
+# Both switched rails are ports of qvco_core, for the bias, so they carry the top level's names.
+RAILS = {"i": "xdut.vdds_i", "q": "xdut.vdds_q"}
 
 
 class MeasureError(Exception):

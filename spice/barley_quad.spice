@@ -6,10 +6,10 @@
 XCTRL VDD VSS EN B0 B1 B2 B3 IP IN QP QN ENB_I ENB_Q WELL_HOLDB D0 D1 D2 D3 ctrl
 
 * well level
-XBIAS VDD VSS EN VDDS_I VWELL VLOOP VLOOP bias
+XBIAS VDD VSS EN VDDS_I VDDS_Q VWELL VLOOP VLOOP bias
 
 * drawn core
-XCORE VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I qvco_core
+XCORE VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I VDDS_Q qvco_core
 
 * route estimates
 * Wiring from the core's tank pins to the inductors, the buffers and the detector taps. They stay here

@@ -1,6 +1,6 @@
 * bias
 
-.subckt bias VDD VSS EN VDDS VWELL VLOOP VSENSE
+.subckt bias VDD VSS EN VDDS VDDSQ VWELL VLOOP VSENSE
 
 * enable
 XIENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -240,15 +240,19 @@ XMW5 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMW6 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW7 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW8 VWELL gwf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRW1 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW2 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW3 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW4 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW5 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW6 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW7 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRW8 rw VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XRWS rw runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=2 ad=1.949 as=3.898 pd=14.8 ps=29.6
+* Three units hang from core I's switched rail and five from core Q's, because core I's rail also carries the
+* replica and the loop output. Both headers then carry nearly the same load and both rails drop alike. A load
+* on one rail alone (190 uA at ss_cold) moves the I/Q lag by about 1.7 deg.
+XRW1 rwi VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW2 rwi VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW3 rwi VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW4 rwq VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW5 rwq VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW6 rwq VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW7 rwq VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRW8 rwq VWELL VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRWSI rwi runb VDDS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.04 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XRWSQ rwq runb VDDSQ VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.4 nf=2 ad=1.218 as=2.436 pd=9.25 ps=18.5
 XMWW VWELL run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * release timer

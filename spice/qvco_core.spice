@@ -1,6 +1,6 @@
 * qvco_core
 
-.subckt qvco_core VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I
+.subckt qvco_core VDD VSS ENB_I ENB_Q WELL_HOLDB VWELL VTUNE D0 D1 D2 D3 IP IN QP QN VDDS_I VDDS_Q
 
 * core headers
 * W 480 holds the drop under 2 % of VDD at the oscillating current of every corner
