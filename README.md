@@ -1,22 +1,22 @@
 # Barley-Quad
 
-Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 5 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, and clamps the forward well bias with a limit formed from a junction voltage less a resistor-ratio multiple of dVBE, which matches to a few mV. A copy of the loop's current drives a separate well stage, whose gate is low-pass filtered through 7.6 MOhm of res_high_po into 3 pF, so the wells' own DC current never flows through the filter. A 4-bit binary MIM band bank (each unit switched by two nfet_01v8 in series), pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF, whose inner stages run from quiet rails, complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core.
+Barley-Quad is a 2.4 GHz quadrature LC oscillator hard macro in SKY130, the I/Q local oscillator of a Bluetooth Low Energy radio. Two tail-less complementary LC cores (an nfet_01v8_lvt cross-coupled pair under a pfet_01v8 pair) lock in quadrature through the n-wells of their PMOS devices. Each well is driven from the other core's tank through a cap_mim_m3_1 and two res_high_po RC sections, and fed its DC level (VWELL) through 5 kOhm from a constant-gm bias. The bias holds a replica of one core half, hung from core I's switched rail, at its share of the reference current, and clamps the forward well bias with a limit formed from a junction voltage less a resistor-ratio multiple of dVBE, which matches to a few mV. A copy of the loop's current drives a separate well stage, whose gate is low-pass filtered through 7.6 MOhm of res_high_po into 3 pF, so the wells' own DC current never flows through the filter. The well stage draws its current from both switched rails, three units from core I's and five from core Q's, because a bias load on one header alone shifts the I/Q lag. A 4-bit binary MIM band bank (each unit switched by two nfet_01v8 in series), pfet_01v8 inversion-mode varactors and four AC-coupled self-biased buffers into 100 fF, whose inner stages run from quiet rails, complete the macro. The two tank inductors (6.2 nH differential, Q of 10 at 2.4 GHz) are bench models outside the drawn core. Every figure here assumes two identical inductors, and the difference between the pair that you supply must fall within the 1e-4 of tank mismatch that the phase-error budget allows (design review, R2).
 
-The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 29 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench. A 4 pF MIM holds VTUNE inside the macro, because the varactors of both cores draw their second-harmonic current from it and an undecoupled VTUNE couples the cores a second time. Both headers close at EN, and a switch across core Q's tank holds it at its DC balance until a peak detector on core I's tank finds core I above half its amplitude. Core Q then starts from core I's rail, well and common-mode levels and grows under core I's injection, so the pair does not slip through antiphase. An identical switch, always off, loads core I's tank equally. EN low clears the whole start sequence.
+The two RC sections lag each well 77 to 126 degrees behind its driving tank node, which leaves a net coupling lag of 29 to 145 degrees after the PMOS's own triode lead, so I leading Q is the stable mode at every point of the wrong_sense bench. A 4 pF MIM holds VTUNE inside the macro, because the varactors of both cores draw their second-harmonic current from it and an undecoupled VTUNE couples the cores a second time. Both headers close at EN, and a switch across core Q's tank holds it at its DC balance until a peak detector on core I's tank finds core I above half its amplitude. Core Q then starts from core I's rail, well and common-mode levels and grows under core I's injection, so at ss_cold the pair does not slip through antiphase. At ss, 85 C, 1.62 V near the top of the band (code 6, VTUNE 0.3 V) the held tank of core Q already carries part of its final swing at a drifting phase before the release, and the pair still passes through antiphase during the start before it settles with I leading. An identical switch, always off, loads core I's tank equally. EN low clears the whole start sequence.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | input | enable, active high; low turns both core headers, the bias and the buffers off |
+| EN | input | enable, active high; low turns both core headers, the bias and the buffers off. The supply current with EN low is not zero: VWELL is held at VDD and feeds the collapsed switched rails through the well feeds and the forward-biased junctions of the well-hold switches, and each set band-code bit draws the current of its switch-gate divider, which EN does not gate |
 | B3..B0 | input | band code, 0 (highest band) to 15 |
 | VTUNE | input | 0.3 to 1.5 V; the frequency falls as VTUNE rises (negative Kvco) |
 | IP_O, IN_O, QP_O, QN_O | output | the four phases, each into a 100 fF mixer-switch load; Q lags I by a quarter period |
 
 ## Using it
 
-The trim runs at 27 C on the tester. Measure the frequency at codes 3 and 12, each at VTUNE 0.3 V and 1.5 V, and pass the four figures to the trim script, which prints the code to program:
+The trim runs at 27 C and 1.8 V on the tester. Measure the frequency at codes 3 and 12, each at VTUNE 0.3 V and 1.5 V, and pass the four figures to the trim script, which prints the code to program:
 
     python3 -m model.trim --code-a 3 --code-b 12 --a-hz F3_LOW F3_HIGH --b-hz F12_LOW F12_HIGH
 
@@ -29,6 +29,8 @@ You need ngspice, Python 3 with numpy and pytest, make, the SKY130 PDK under PDK
     make test
 
 It runs the unit tests, compares the project's copy of the locked limits with the lock, and runs `signoff run signoff/barley_quad.toml`, which simulates every bench at the typical, slow-cold and fast-hot corners (and the mismatch samples) and holds each figure to the specification. The last line of that run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints. `.ci/run` installs what CI needs and calls `make test`.
+
+The phase error at ss_cold over 90 mismatch samples, read 210 to 240 ns after EN where the wells have settled, takes about 400 CPU-minutes, too long for CI. `make phase-error-settled JOBS=4` runs it and writes its rows to doc/records/phase_error_settled.md.
 
 While you work, run one bench at one corner, for example
 
