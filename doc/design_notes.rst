@@ -539,3 +539,28 @@ Loop rise at ss, 85 C after the bias rounds
 
 The whole sign-off run at 6bf4183 found what the single-corner runs of the bias rounds had not covered. At ss, 85 C, 1.62 V the loop output rises from about zero to 0.46 V of forward bias 70 to 90 ns after EN and decays with about 40 ns, so the junction row reads 0.513 V (0.141 to 0.180 V before the bias rounds), the well level still moves 44 mV in the function window, and the phase-noise pilot settles on a point with steep well pushing (-100.99 dBc/Hz against -120.08 before). At ss_cold the wells sit 5.2 mV from the loop output in the phase-noise pilot, past its 5 mV guard, and move 10 mV in the function window, because the loop settles 162 ns after EN. The cause has not been traced past the bias's start (the clamp OTA's settling, bias_start_level); no fix has been tried yet.
 
+
+Phase error at ss_cold
+----------------------
+
+Over 90 mismatch samples at ss_cold the phase error read +1.36 deg of mean and 1.82 deg of sigma, so mean plus 3 sigma was 6.83 deg against 6, while tt read 3.44 deg. The function bench itself printed 1.34 deg at ss_cold and 0.29 deg at tt with no mismatch (function at ss_cold, /work/runs/fn_ss0).
+
+The nominal offset came from the bias. Its loop output and its eight-unit well stage hung from core I's switched rail only, and at ss_cold, where the wells sit about 0.37 V below the rail, they drew about 160 uA that core Q's header did not carry (header currents 2.341 and 2.179 mA). Core I's rail then sat about 1.4 mV lower, and the frequency pushing turned that into lag. On qvco_core with its inductors and DC wells at ss_cold, 190 uA drawn from core I's rail moved the tank lag by +1.72 deg, and from core Q's by -1.69 deg (/work/runs/sens/t0). The well stage now takes three units from core I's rail and five from core Q's, because core I's rail also carries the replica and the loop output. With no mismatch the function bench then reads -0.11 deg at ss_cold, with header currents of 2.253 and 2.268 mA (/work/runs/full/split_ss).
+
+The spread was split by device group on the same qvco_core bench at ss_cold (code 8, VTUNE 0.9 V, wells 0.37 V forward), each device shifted by three of its own sigma from the kit's coefficients, one at a time, and the output lag read with the four buffers in place (/work/runs/sens/ss3 and ssb3):
+
+=============================  =========================
+Group                          Sigma of the lag, deg
+=============================  =========================
+core PMOS pairs (4 devices)    0.87
+core NMOS pairs (4 devices)    0.80
+buffers (4, mostly stage 2)    0.87
+varactors                      0.39
+band bank capacitors           0.24
+coupling resistors             0.21
+everything else                under 0.1 each
+=============================  =========================
+
+Together they give about 1.55 deg. A whole-circuit run with one core device shifted moved the lag as much as the qvco_core bench did (+1.10 against +1.25 deg for an NMOS, -1.23 against -1.24 deg for a PMOS, /work/runs/full/split_mn1 and split_mp1), so the whole circuit adds no sensitivity of its own. The core devices detune their core through its current: both devices of a pair move the lag alike. The spread is larger at ss_cold than at tt (1.07 deg for the core at tt, /work/runs/sens/tt3) because the coupling ratio is 0.046 there against 0.077. The detector front ends of ctrl add under 0.01 deg (/work/runs/sens/ctl).
+
+Two further attempts were not kept. Twice the width in the buffers' first three stages left the buffer share unchanged in the whole bench (0.42 against 0.43 deg a buffer, /work/runs/sens/b1sys), although a buffer driven alone from a sine gained 18 %. The core NMOS at twice the area (W 25.2, L 0.21, and W 23.7 at the same current) took the core's share down by 20 % and the frequency by 1 %, but core I then grows from EN before the wells are forward biased, at 0.32 and 0.28 per ns against the 0.35 of startup_growth (startup at ss_cold, /work/runs/n2_startup and n2b_startup). A tighter solver tolerance (reltol 1e-4) moved the function bench's lag by at most 0.08 deg over three runs at ss_cold (/work/runs/rt12), so the bench keeps the default.

@@ -182,6 +182,11 @@ These changes were made during design, after the round above. They have not had 
      - blocks a rule (well-level noise)
      - The sinks and their driver XMDW are twice as long (L 8), and the release timer is longer to let the slower well stage settle.
      - bias_loop prints vwell_noise_nv at tt in the sign-off run (ss_cold and ff_hot in scratch runs), read against 15 nV; bias_startup prints release_error_mv at every corner, read against 2 mV; pnoise prints the share of VWELL.
+   * - C10
+     - The bias loaded core I's header alone, so ss_cold carried +1.3 deg of phase-error mean.
+     - blocks a row
+     - The well stage draws from both switched rails, three units to five.
+     - phase_error at three corners; make phase-error-settled.
 
 Third round
 -----------
