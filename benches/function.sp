@@ -4,12 +4,23 @@ Barley-Quad function bench
 
 .include $ROOT/benches/pins.inc
 
-* steady window
-* One window at every supply. At 1.62 V the cores start last (up to 90 ns after EN) and the wells then
-* take about 60 ns to absorb their rectified current, so the window opens 160 ns after EN. The settled
-* phase-error record (make phase-error-settled) moves it later with --at t_open.
-.param t_open=160n
+* steady window and start noise
+* The window opens once the wells have absorbed the cores' rectified current and the loop has settled:
+* 210 ns after EN at 1.62 V, where the cores start last (up to 90 ns after EN) and the loop settles about
+* 160 ns after EN; 160 ns at 1.8 V; 70 ns at 1.98 V, where the cores run within 5 ns and the loop rests at
+* VDD. --at t_open moves it.
+.param t_open={vdd < 1.7 ? 210n : vdd < 1.9 ? 160n : 70n}
 .csparam t_open={t_open}
+* The start noise only seeds the start, so it stops once both cores run with margin (t_noise): each tank node
+* gets the thermal noise current of its share of the tank loss (4kT/Rp with Rp near 380 Ohm a node), drawn
+* 50 ps apart at 0.67 uA rms from the run's seed into the PWL sources below. A noise source that ran on
+* would force a time point every 50 ps through the steady window as well.
+.param t_noise={vdd < 1.7 ? 100n : 30n}
+.csparam t_noise={t_noise}
+INIP xdut.ip 0 PWL(0 0 1n 0)
+ININ xdut.in 0 PWL(0 0 1n 0)
+INQP xdut.qp 0 PWL(0 0 1n 0)
+INQN xdut.qn 0 PWL(0 0 1n 0)
 
 * enable with a 100 ps edge
 VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -24,9 +35,26 @@ VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})
 .save @m.xdut.xcore.xhi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xhq.msky130_fd_pr__pfet_01v8[id]
 
 .control
-* run from enable into a 30 ns steady window
+* start noise: one seeded draw every 50 ps up to t_noise, then none
+let n_noise = floor(t_noise/50e-12)
+let t_draw = vector(n_noise)*50e-12
+let pwl_noise = vector(2*n_noise + 2)
+foreach source inip inin inqp inqn
+  let i_draw = sgauss(t_draw)*0.67e-6
+  let k = 0
+  while k < n_noise
+    let pwl_noise[2*k] = t_draw[k]
+    let pwl_noise[2*k + 1] = i_draw[k]
+    let k = k + 1
+  end
+  let pwl_noise[2*n_noise] = n_noise*50e-12
+  let pwl_noise[2*n_noise + 1] = 0
+  alter @$source[pwl] = pwl_noise
+end
+
+* run from enable into a 30 ns steady window; 10 ps steps hold the lag within 0.02 deg of 8 ps ones
 let t_close = t_open + 30e-9
-tran 8p $&t_close
+tran 10p $&t_close
 
 * supply power and well level over the steady window
 meas tran isup avg i(vsup) from=$&t_open to=$&t_close

@@ -2,6 +2,7 @@ Barley-Quad re-enable bench
 
 .include $ROOT/spice/barley_quad.spice
 .include $ROOT/benches/pins.inc
+.include $ROOT/benches/start_noise.inc
 
 * enable, 100 ns low once running, enable again
 * EN falls 100 ns after the first edge, by when a start that meets the start-up limit has

@@ -3,6 +3,7 @@ Barley-Quad device voltage bench
 .include $ROOT/spice/barley_quad.spice
 
 .include $ROOT/benches/pins.inc
+.include $ROOT/benches/start_noise.inc
 
 * enable with a 100 ps edge
 VEN ENS 0 PWL(0 0 2n 0 2.1n {vdd})

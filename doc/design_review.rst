@@ -235,7 +235,7 @@ Revision 3 of the plan followed the landing that closed the sense and the well l
    * - R21
      - A function sample whose wells still move gave no figure, so the phase error was read on 25 of 30 samples, and the window opened later at 1.62 V than elsewhere.
      - blocks a row
-     - One window, opening 160 ns after EN at every supply; the lag is printed in every sample, and the well drift is a figure held by well_settled and well_settled_samples.
+     - A window for each supply, opening once the wells have settled (210, 160 and 70 ns after EN at 1.62, 1.8 and 1.98 V); the lag is printed in every sample, and the well drift is a figure held by well_settled and well_settled_samples.
      - phase_error over 30 samples; the well-drift row.
    * - R22
      - The phase-noise estimate cut the wells' read-out before their common-mode tail had decayed and left out the varactor gate resistors and VTUNE's source, about 4 dB in all.

@@ -30,7 +30,7 @@ You need ngspice, Python 3 with numpy and pytest, make, the SKY130 PDK under PDK
 
 It runs the unit tests, compares the project's copy of the locked limits with the lock, and runs `signoff run signoff/barley_quad.toml`, which simulates every bench at the typical, slow-cold and fast-hot corners (and the mismatch samples) and holds each figure to the specification. The last line of that run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints. `.ci/run` installs what CI needs and calls `make test`.
 
-The phase error at ss_cold over 90 mismatch samples, read 210 to 240 ns after EN where the wells have settled, takes about 400 CPU-minutes, too long for CI. `make phase-error-settled JOBS=4` runs it and writes its rows to doc/records/phase_error_settled.md.
+The phase error at ss_cold over 90 mismatch samples, read where the wells have settled (the function bench's window opens 210 ns after EN at 1.62 V), takes about 300 CPU-minutes, too long for CI. `make phase-error-settled JOBS=8` runs it and writes its rows to doc/records/phase_error_settled.md.
 
 While you work, run one bench at one corner, for example
 
@@ -108,4 +108,4 @@ The whole sign-off run at 6bf4183 took 38.9 minutes on 8 cores and used 285.8 CP
 
 ## Layout of the project
 
-spice/ holds one block a file and the top level (barley_quad.spice), model/ what a user of the macro runs (the Python model, the trim script and the phase-noise estimator), benches/ the decks and the scripts that drive the command benches and measure their waveforms, tests/ their unit tests, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review and the design notes.
+spice/ holds one block a file and the top level (barley_quad.spice), model/ what a user of the macro runs (the Python model, the trim script and the phase-noise estimator), benches/ the decks and the scripts that drive the command benches and measure their waveforms, tests/ their unit tests, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review, the design notes and, in doc/records/, the rows of the runs too long for CI.
