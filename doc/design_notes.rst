@@ -105,6 +105,8 @@ The first whole sign-off run used 315 CPU-minutes. The trrandom start noise forc
 
 A second round (the README's table) took the function bench to an 8 ps step limit, the trim to 6 ps and the model, coupling and wrong_sense benches to KLU at 4 ps, and the whole run then used 173 and 184 CPU-minutes on 8 cores, against about 150. A third attempt, the function bench at a 10 ps limit, saved only about 10 % of its CPU (68 to 61 s a run at tt) and doubled its amplitude ripple, so it was not kept. The phase-noise bench, seven runs of about 570 s, is now the largest share, and its impulse count and spacing are held by its own convergence (pnoise_convergence). This is open. The runs of 2026-12-24 used 176 and 206 CPU-minutes for the same circuit, and at 206 CPU-minutes a two-core machine would need at least 103 minutes, within the 120 minutes of CI but with little room.
 
+A fourth round followed the sign-off's 30 samples at ss_cold and ff_hot, which brought the function bench to 97 runs: the landed run at e41bd56 did not finish within CI's 120 minutes. Two things held the bench's step below its limit. The trrandom start noise forces a time point every 50 ps for the whole run, and after each forced point the step restarts small, so the steady window took about 11 points every 50 ps at tt. The noise only seeds the start, and the cores run within 5 ns of EN at 1.8 and 1.98 V and by about 50 ns at 1.62 V, so the function bench now draws the same noise from the run's seed into PWL sources for the first 30 ns (100 ns at 1.62 V) and none after. The window also opens per supply once the wells have settled: 210 ns after EN at 1.62 V (the loop settles about 162 ns after EN at ss_cold), 160 ns at 1.8 V (one sample at tt still moved 5.8 mV at 160 ns) and 70 ns at 1.98 V (the wells hold within 1 mV from 20 ns at ff_hot, and 0.96 mV at ff, -40 C, 1.98 V). With the step limit at 10 ps the nominal lag moved by 0.03, 0.01 and 0.01 deg at tt, ss_cold and ff_hot against 8 ps, and the ripple did not double as it did with the trrandom grid; at 12 ps it moved 0.05 deg at ff_hot, at 16 ps 1.1 deg there (scratch runs, /work/runs/speed). The seven nominal runs of the bench used 19.9 CPU-minutes in all, with runs of about 1.9, 3.5 and 3.7 minutes at ff_hot, tt and ss_cold under a full machine, against about 5 minutes each before (/work/runs/newfn). The start benches keep the trrandom noise, because they measure the start.
+
 Well current through the filter
 -------------------------------
 
@@ -562,5 +564,7 @@ everything else                under 0.1 each
 =============================  =========================
 
 Together they give about 1.55 deg. A whole-circuit run with one core device shifted moved the lag as much as the qvco_core bench did (+1.10 against +1.25 deg for an NMOS, -1.23 against -1.24 deg for a PMOS, /work/runs/full/split_mn1 and split_mp1), so the whole circuit adds no sensitivity of its own. The core devices detune their core through its current: both devices of a pair move the lag alike. The spread is larger at ss_cold than at tt (1.07 deg for the core at tt, /work/runs/sens/tt3) because the coupling ratio is 0.046 there against 0.077. The detector front ends of ctrl add under 0.01 deg (/work/runs/sens/ctl).
+
+The phase-error record (make phase-error-settled, 90 samples at ss_cold read where the wells have settled) was first run on both circuits with the window moved to 210 ns by hand. Every added device reorders the kit's mismatch draws, so the two runs drew differently: the landed circuit read 1.11 deg of mean and 1.53 deg of sigma over its first 67 samples, 5.70 deg in all (/work/runs/record_before, stopped there), and the split circuit read -0.17 deg of mean and 2.11 deg of sigma over samples 1 to 30, 6.49 deg. With one dummy device added to the landed circuit so that its draws match the split circuit's, samples 5 and 14 read 1.47 and 1.45 deg higher than on the split circuit (/work/runs/bd), so the split removes the offset sample by sample and leaves the spread as it was. A linear model that multiplies each core, varactor and buffer device's drawn threshold shift by its measured sensitivity follows the split circuit's samples with a correlation of 0.94 (31 samples, residual 0.70 deg sigma), and on these draws puts 1.57 deg sigma in the core pairs, 1.08 deg in the buffers and 0.36 deg in the varactors (/work/runs/mm). The recorded run at 4d27bd4, with the bench's own window at 1.62 V (doc/records/phase_error_settled.md), reads -0.07 deg of mean and 1.83 deg of sigma over 90 samples, 5.56 deg, and its three draws of 30 read 6.39 (samples 1 to 30, the sign-off's own), 5.86 and 4.87 deg; the wells move at most 1.60 mV in any sample's window.
 
 Two further attempts were not kept. Twice the width in the buffers' first three stages left the buffer share unchanged in the whole bench (0.42 against 0.43 deg a buffer, /work/runs/sens/b1sys), although a buffer driven alone from a sine gained 18 %. The core NMOS at twice the area (W 25.2, L 0.21, and W 23.7 at the same current) took the core's share down by 20 % and the frequency by 1 %, but core I then grows from EN before the wells are forward biased, at 0.32 and 0.28 per ns against the 0.35 of startup_growth (startup at ss_cold, /work/runs/n2_startup and n2b_startup). A tighter solver tolerance (reltol 1e-4) moved the function bench's lag by at most 0.08 deg over three runs at ss_cold (/work/runs/rt12), so the bench keeps the default.
