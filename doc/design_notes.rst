@@ -107,6 +107,8 @@ A second round (the README's table) took the function bench to an 8 ps step limi
 
 A fourth round followed the sign-off's 30 samples at ss_cold and ff_hot, which brought the function bench to 97 runs: the landed run at e41bd56 did not finish within CI's 120 minutes. Two things held the bench's step below its limit. The trrandom start noise forces a time point every 50 ps for the whole run, and after each forced point the step restarts small, so the steady window took about 11 points every 50 ps at tt. The noise only seeds the start, and the cores run within 5 ns of EN at 1.8 and 1.98 V and by about 50 ns at 1.62 V, so the function bench now draws the same noise from the run's seed into PWL sources for the first 30 ns (100 ns at 1.62 V) and none after. The window also opens per supply once the wells have settled: 210 ns after EN at 1.62 V (the loop settles about 162 ns after EN at ss_cold), 160 ns at 1.8 V (one sample at tt still moved 5.8 mV at 160 ns) and 70 ns at 1.98 V (the wells hold within 1 mV from 20 ns at ff_hot, and 0.96 mV at ff, -40 C, 1.98 V). With the step limit at 10 ps the nominal lag moved by 0.03, 0.01 and 0.01 deg at tt, ss_cold and ff_hot against 8 ps, and the ripple did not double as it did with the trrandom grid; at 12 ps it moved 0.05 deg at ff_hot, at 16 ps 1.1 deg there (scratch runs, /work/runs/speed). The seven nominal runs of the bench used 19.9 CPU-minutes in all, with runs of about 1.9, 3.5 and 3.7 minutes at ff_hot, tt and ss_cold under a full machine, against about 5 minutes each before (/work/runs/newfn). The start benches keep the trrandom noise, because they measure the start.
 
+The whole run at 0759d6d then took 98.3 minutes on 8 cores and 589.5 CPU-minutes, but each of its seven phase-noise runs was stopped at the sign-off's 30-minute time-out in its paired run, which had run for more than 24 minutes (at tt it starts 6.2 minutes into the command, after the pilot and the small-signal runs). At 6bf4183, before the well stage drew from both switched rails, a whole phase-noise run took about 15 minutes. The cause of the slower paired run has not been found; the phase-noise rows give no value until it is, and they are listed (phase_noise). The same run met well_forward_hot (0.013 V at tt, 85 C, mean plus 3 sigma over 20 samples, against 0.084 V at 6bf4183), the first run of bias_level since the split well stage; its cause was not read further.
+
 Well current through the filter
 -------------------------------
 

@@ -55,56 +55,59 @@ While you work, run one bench at one corner, for example
 
 ## Status
 
-Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-24 (`.ci/run` in a clean clone at commit 6bf4183, which runs `signoff run signoff/barley_quad.toml`). That run ended SIGNOFF FAIL, because eight rows missed that were not yet on the pending list; signoff/pending now lists each of them with its cause, and the circuit has not changed since. A second run at 7d0fb89, which changes only the pending list, was started and its verdict is not recorded here.
+Every figure below is from the schematic, with estimated wire and n-well loads, from the whole sign-off run of 2026-12-25 (`.ci/run` in a clean clone at commit 0759d6d, which runs `signoff run signoff/barley_quad.toml`), unless the row names another run. That run ended SIGNOFF OPEN: every row that missed, and the phase-noise rows, which gave no value, are on the pending list with their causes. The commits since change only documents and the pending list's words, and take the row well_forward_hot off that list, because this run met it.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Q lags I, every corner | 84 to 96 deg | 90.11 to 91.34 deg | function |
-| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | 90.11 deg | function |
-| Steady amplitude ripple | at most 2 % | 0.12 to 0.17 % | function |
-| Amplitude imbalance | at most 1 dB | under 0.003 dB | function |
+| Q lags I, every corner | 84 to 96 deg | 89.86 to 90.14 deg | function |
+| Q lags I at ff, -40 C, 1.98 V | 84 to 96 deg | 90.19 deg | function |
+| Steady amplitude ripple | at most 2 % | 0.09 to 0.17 % | function |
+| Amplitude imbalance | at most 1 dB | under 0.001 dB | function |
 | Power, outputs loaded | at most 20 mW | 17.70 mW at tt | function |
-| Source-well forward at 85 C | at most 0.3 V | 0.179 V at tt and ff_hot, 0.513 V at ss (not met) | function at 85 C |
-| Phase error, mean + 3 sigma | within 6 deg | 3.86 deg over 30 of 30 samples at tt | function |
-| Start-up at ss_cold | at most 100 ns | 60.2 to 68.5 ns over 10 samples | startup |
-| Least lag after core Q's release | above 0 deg | 44.9 to 55.6 deg over 10 samples | startup |
-| Core I growth at ss_cold | at least 0.35 per ns | 0.93 to 1.30 per ns | startup |
-| Re-enable after a 100 ns EN low | at most 100 ns | 70.0 ns, least lag 49.1 deg | restart |
+| Source-well forward at 85 C | at most 0.3 V | 0.147 V at tt, 0.198 V at ff_hot, 0.511 V at ss (not met) | function at 85 C |
+| Phase error, mean + 3 sigma | within 6 deg | 4.45 deg at tt, 2.46 deg at ff_hot and 6.39 deg at ss_cold (not met), 30 samples each; 5.56 deg over 90 samples at ss_cold (make phase-error-settled at 4d27bd4, doc/records/phase_error_settled.md) | function |
+| Well level settled in the window, every sample | at most 5 mV | up to 3.98 mV (tt), 1.46 mV at ss_cold | function |
+| Start-up at ss_cold | at most 100 ns | 62.1 to 72.7 ns over 10 samples | startup |
+| Least lag after core Q's release | above 0 deg | 44.3 to 56.0 deg over 10 samples | startup |
+| Core I growth at ss_cold | at least 0.35 per ns | 0.98 to 1.29 per ns | startup |
+| Re-enable after a 100 ns EN low | at most 100 ns | 70.7 ns, least lag 48.8 deg | restart |
 | Q-leading start returns | 84 to 96 deg | 89.64 to 90.00 deg | wrong_sense |
 | Net coupling phase | 20 to 160 deg | 63.6 to 123.6 deg over the corners, 35.2 to 53.0 deg at ff, -40 C, 1.98 V, 122.9 to 150.5 deg at ss, 85 C, 1.62 V | coupling |
 | Well swing at ff_hot | at most 0.22 V | 0.2014 V | coupling |
-| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | -114.05 to -119.19 dBc/Hz; -100.99 at ss, 85 C and no value at ss_cold (not met) | pnoise |
-| Well loop phase margin | at least 45 deg | 86.9 deg at tt | bias_loop |
+| Phase noise at 1 MHz (estimate) | at most -106 dBc/Hz | no value: each of the seven runs was stopped at the sign-off's 30-minute time-out (not met); at 6bf4183 -114.05 to -119.19 dBc/Hz, -100.99 at ss, 85 C and no value at ss_cold | pnoise |
+| Well loop phase margin | at least 45 deg | 87.0 deg at tt | bias_loop |
 | Loop margin through the real header | at least 45 deg | 72.9 deg at tt | bias_header |
-| Clamp spread | at most 0.04 V at -40 C, 0.017 V at 85 C | 0.022 V and 0.005 V sigma over 20 samples | bias_level |
-| Well forward bias at 85 C, mean + 3 sigma | at most 0.08 V | 0.084 V at tt (not met) | bias_level |
+| Clamp spread | at most 0.04 V at -40 C, 0.017 V at 85 C | 0.024 V and 0.005 V sigma over 20 samples | bias_level |
+| Well forward bias at 85 C, mean + 3 sigma | at most 0.08 V | 0.013 V at tt | bias_level |
 | Device voltage, 1.8 V devices | at most 1.98 V | 2.09 to 2.30 V, the bias's start devices (not met); bank 1.98 V at ff_hot | stress |
+| Device voltage, 3.3 V devices | at most 3.63 V | 1.65 to 2.00 V | stress |
 | Trim margin | at least 0 MHz | 55.6 to 99.6 MHz | trim |
-| Model frequency error | at most 1 % | 0.85 to 1.52 % (not met) | model |
+| Model frequency error | at most 1 % | 0.85 to 1.53 % (not met) | model |
 | Bias settling | at most 1000 ns | up to 162.2 ns | bias_startup |
+| Buffer on after EN | at most 10 ns | 1.2 to 3.3 ns | buffer |
 
-The trimmed code's Kvco still changes sign once at every corner and supply point. The bias's loop output passes 0.92 V of forward bias 20 to 30 ns after EN at ss_cold and settles 162 ns after EN; that overshoot drives the fast start, but at ss, 85 C the same loop rises to about 0.46 V of forward bias 70 to 90 ns after EN, which fails the junction row and leaves the phase-noise pilot on an unsettled point. signoff/pending lists these with the recorded attempts.
+The trimmed code's Kvco still changes sign once at every corner and supply point. The bias's loop output passes 0.92 V of forward bias 20 to 30 ns after EN at ss_cold and settles 162 ns after EN; that overshoot drives the fast start, but at ss, 85 C the same loop rises to about 0.46 V of forward bias 70 to 90 ns after EN, which fails the junction row. signoff/pending lists these with the recorded attempts.
 
 ### Run time
 
-The whole sign-off run at 6bf4183 took 38.9 minutes on 8 cores and used 285.8 CPU-minutes (user and system time of the whole command), against about 150 in the plan, so a two-core machine would need about 143 minutes, over CI's 120 (listed as cpu_budget). Each bench's share below is the time from the start to the last file of each run folder in that run, summed over its runs.
+The whole sign-off run at 0759d6d took 98.3 minutes on 8 cores and used 589.5 CPU-minutes (user and system time of the whole command), against about 150 in the plan, and its seven phase-noise runs were each stopped at the sign-off's 30-minute time-out, so a run in which they finish takes longer still. A two-core machine would need about 300 minutes, over CI's 120 (listed as cpu_budget). Each bench's share below is the time from the first to the last file of each run folder in that run, summed over its runs, on a machine running eight runs at once.
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
-| pnoise | 7 | 104.9 |
-| function | 37 | 80.9 |
-| trim | 9 | 39.1 |
-| bias_startup | 3 | 15.4 |
-| startup | 10 | 13.4 |
-| model | 3 | 9.2 |
-| stress | 3 | 7.5 |
-| wrong_sense | 12 | 4.3 |
-| bias_header | 1 | 3.3 |
-| restart | 1 | 3.1 |
-| coupling | 5 | 2.5 |
-| bias_level | 40 | 0.9 |
-| buffer | 3 | 0.2 |
-| bias_loop | 1 | 0.1 |
+| function | 97 | 310.0 |
+| pnoise | 7 | 210.0 (each stopped at 30 minutes) |
+| trim | 9 | 103.5 |
+| startup | 10 | 38.7 |
+| bias_startup | 3 | 30.3 |
+| model | 3 | 19.1 |
+| stress | 3 | 16.2 |
+| bias_header | 1 | 7.0 |
+| wrong_sense | 12 | 6.6 |
+| restart | 1 | 5.8 |
+| coupling | 5 | 5.4 |
+| bias_level | 40 | 1.6 |
+| bias_loop | 1 | 0.3 |
+| buffer | 3 | 0.3 |
 
 ## Layout of the project
 
