@@ -11,10 +11,9 @@ Barley-Quad function bench
 * VDD. --at t_open moves it.
 .param t_open={vdd < 1.7 ? 210n : vdd < 1.9 ? 160n : 70n}
 .csparam t_open={t_open}
-* The start noise only seeds the start, so it stops once both cores run with margin (t_noise): each tank node
-* gets the thermal noise current of its share of the tank loss (4kT/Rp with Rp near 380 Ohm a node), drawn
-* 50 ps apart at 0.67 uA rms from the run's seed into the PWL sources below. A noise source that ran on
-* would force a time point every 50 ps through the steady window as well.
+* The start noise only seeds the start, so it stops once both cores run with margin (t_noise). It has the
+* density of start_noise.inc (0.67 uA rms every 50 ps a tank node), drawn from the run's seed into the PWL
+* sources below, because start_noise.inc's sources would force a time point every 50 ps through the window.
 .param t_noise={vdd < 1.7 ? 100n : 30n}
 .csparam t_noise={t_noise}
 INIP xdut.ip 0 PWL(0 0 1n 0)
